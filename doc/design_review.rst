@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, and a second review
+of the plan added cases R1 and R2. Each finding below names the failing case, its severity, the fix
+that is now in the design and the run that covers it. Runs marked *not yet run* belong to the
+corner, layout and model phase and are held in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - O1
+     - A freshly written 0 sits near 0.65 V to 0.8 V for a long time, so a read one cycle later
+       finds the data device near threshold and the read-0 bitline sags.
+     - Costs margin
+     - The output latch captures on the rising edge of SAE and RWL closes once SAE has risen. The
+       data device is 0.6 um long, where its current ratio between a gate at VDD and at 0.75 V
+       peaks (9.2 at fast_n_slow_p, 0 C, short of the ratio of 10 that the plan asks for).
+     - The trim bench writes each read cell through the bitlines one cycle earlier and prints
+       ``read0_sag_mv``. Every corner: not yet run.
+   * - O2
+     - RWL and RWLB conduct together at the start of a read and drain RBL through X.
+     - Costs margin
+     - The row driver is a break-before-make pair, so RWLB falls before RWL rises and RWL falls
+       before RWLB rises.
+     - The trim bench prints ``rwl_overlap_ns`` (both lines above 0.5 V). Every corner: not yet
+       run.
+   * - O3
+     - D was allowed to move exactly when WWL closed at the slow corner.
+     - Costs margin
+     - D is held 200 ns after CLK falls, and WWL closes from the level-shifted global write
+       enable without waiting for the row's own shifter.
+     - Every cycle of the macro bench moves D at its hold limit, and the write to address 8 moves
+       A at its setup limit (``function_typical``). Every corner: not yet run.
+   * - O4
+     - A sense trip near 0.7 VDD cannot be reached, because VTN + abs(VTP) exceeds VDD.
+     - Minor
+     - The sense inverter trips near 0.52 VDD, and the replica detector is that same cell with
+       the same load.
+     - The trim bench prints ``sense_trip_pct``.
+   * - L1
+     - With VDDH at VDD a held 1 leaks into a bitline at 0 V, and a late VDDH opens every WWL at
+       power-up.
+     - Blocks the specification
+     - VDDH rises before VDD, falls after it and stays above VDD plus a measured minimum boost.
+     - Minimum-boost bench and late-VDDH power-up bench: not yet run.
+   * - L2
+     - Pins driven from a sleeping host are unknown at wake.
+     - Blocks the specification
+     - EN comes from the always-on domain and gates every other input, TRIM included, at its
+       first stage (a NAND2 with EN).
+     - Host-sleep bench with glitching and floating pins: not yet run.
+   * - L3
+     - The device model's fixed 1e-15 S across every channel is comparable to the DLS holding
+       currents at 0 C.
+     - Blocks the retention row
+     - The footers sit in their own n-wells tied to their sources and are 2 um wide, and the
+       headers are 0.5 um wide. The body-effected header still carries less than the 1e-15 S
+       current, so a held 1 sags to about 0.85 V after a second of standby in simulation.
+     - Low-GMIN rerun of retention and standby: not yet run.
+   * - L4
+     - A margin against the DC trip does not prove that the latch resolved by SAE.
+     - Blocks the specification
+     - A read counts only when its latch captured the right value, and a wrong latch counts as no
+       margin at all.
+     - The trim bench prints ``latch_errors`` beside the margin.
+   * - L5
+     - The mismatch trim row could not fail at the condition of the search.
+     - Costs margin
+     - Each of 20 samples of the slow die is trimmed at 27 C and 1.2 V and held to 100 mV at
+       1.08 V and 0 C.
+     - ``trim_mismatch`` in CI.
+   * - B1
+     - CI did not fit its time.
+     - Blocks the 30-minute aim
+     - The pattern is split into two runs that go side by side, and faults aim at short rows.
+     - Core-minutes and CI time are recorded in the README.
+   * - B2
+     - The longest run could pass the bench time-out.
+     - Blocks the specification
+     - Half-pattern runs save only the pins and the word lines, and the bench's minutes come from
+       a timed 4-cycle run.
+     - The 4-cycle timing is recorded in the README.
+   * - B3
+     - The sense-enable delay budget contradicted itself.
+     - Minor
+     - Eight codes in binary-weighted stages.
+     - The trim bench prints ``trim_step_ns`` and the macro bench ``read_access_ns``.
+   * - B4
+     - Standby was budgeted at typical only.
+     - Minor
+     - The budget gives both corners.
+     - ``standby_typical`` and ``standby_fast_hot`` in CI.
+   * - R1
+     - EN had no setup or hold time, so dropping EN as CLK falls after a write gates D to 0
+       while WWL is still open, and the written ones can be lost.
+     - Blocks the specification
+     - EN has the setup and hold times of WE, A and D.
+     - The macro bench drops EN at its hold limit after the write of address 15, raises it again
+       at the next setup limit, and reads the word back (``function_typical``).
+   * - R2
+     - A checkerboard cannot see a missing or aliased row, because every even address holds one
+       word and every odd address its inverse.
+     - Blocks the specification
+     - The macro bench counts an error for every WWL or RWL that moves in a cycle that does not
+       address its row, and for the addressed line that fails to move.
+     - ``row_select_errors``, added into ``bit_errors`` (``function_typical``).

@@ -1,0 +1,23 @@
+# Design failures
+
+Each note gives what failed, its cause and the fix. Runs are schematic simulations in ngspice with the kit's PSP models.
+
+## Minimum-size DLS cell lost its data in standby
+
+A first cell of minimum devices, held with the write bitline at 0 V, flipped within 1 s of simulated standby at the typical corner, and the two nodes of every cell drifted towards each other.
+The header nMOS and footer pMOS of a DLS inverter hold their node with subthreshold current at zero gate drive, and both suffer body effect (a header measured 0.6 fA per um of width at 27 C and 0.27 fA at 0 C). The device model puts 1e-15 S across every channel, so the access device towards a bitline at 0 V and the off stack each drain about 1 fA, which is more than the holding current.
+Each footer now sits in its own n-well tied to its source, 2 um wide, and the headers are 0.5 um wide. A held 0 now stays within a millivolt of ground at typical, and a held 1 sags to about 0.85 V after 1 s, where the header's falling body effect balances the model's conductance. The header cannot carry ten times that conductance's current at 0 C at any practical width, so the retention and standby figures also need the low-GMIN rerun that is still pending.
+
+## Trip sweep refused its measures
+
+The sense-trip deck printed no trip. ngspice does not evaluate `.meas` in batch mode when a raw file is written. Decks that only measure now run without a raw file, and their results are read from the log.
+
+## Operating point of the whole macro took over ten minutes
+
+The standby deck held every cell node with `.ic` and a current tolerance of 1e-16 A, and its operating point had not finished after 12 minutes of CPU time. With `.ic` the operating point of the whole macro did not finish in 8 minutes at any tolerance tried, while without any starting state it took about 2.5 minutes.
+The cell states are now given with `.nodeset` on every cell node, so the operating point settles the held state from them, and the macro bench checks at time zero that every cell holds the intended starting word.
+
+## Timestep too small about 31 ns into a read at trim code 3
+
+The sense-path run and the power deck, both at trim code 3 and the typical corner, stopped with a timestep too small about 31 ns after a read began (at 1.331 us and 1.3308 us), blaming a pin node behind its 1 kOhm source. It happened at a relative tolerance of 1e-3 with either integration method and with or without KLU. Saving every node of a run that went through showed no contention or unusually fast edge there, only the slow nodes inside the trimmed delay and the mid nodes of off stacks, which float on leakage.
+The power deck went through with any of these: a relative tolerance of 3e-4 or 1e-4, a time step of 1 ns, trtol=1, or rshunt=1e15. The command benches and the power deck now run with rshunt=1e15, which puts 1 fS from every node to ground (about 3 pA over the whole macro at 1.2 V). The standby and retention decks keep no shunt, because their figures are leakage.
