@@ -56,13 +56,15 @@ cq13 q13 0 20f
 cq14 q14 0 20f
 cq15 q15 0 20f
 
-* the cell stack nodes move at leakage speed, so the run is long and the current is taken at its end
+* The cell stack nodes keep moving at leakage speed for about a second, which hardly moves the
+* supply current. The current is taken over the last 5 ms of 50 ms, and standby_drift_pct
+* compares it with a window 25 ms earlier.
 .save i(vdd) i(vddh)
-.tran 10m 1 0 20m
-.meas tran vdd_early avg i(vdd) from=0.4 to=0.5
-.meas tran vddh_early avg i(vddh) from=0.4 to=0.5
-.meas tran vdd_late avg i(vdd) from=0.9 to=1.0
-.meas tran vddh_late avg i(vddh) from=0.9 to=1.0
+.tran 1m 50m 0 2m
+.meas tran vdd_early avg i(vdd) from=20m to=25m
+.meas tran vddh_early avg i(vddh) from=20m to=25m
+.meas tran vdd_late avg i(vdd) from=45m to=50m
+.meas tran vddh_late avg i(vddh) from=45m to=50m
 .meas tran standby_na param='-(vdd_late + vddh_late) * 1e9'
 .meas tran standby_drift_pct param='100 * (vdd_late + vddh_late - vdd_early - vddh_early) / (vdd_late + vddh_late)'
 .end

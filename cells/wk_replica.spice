@@ -55,38 +55,69 @@ xd15 x15 vss vss vss sg13_hv_nmos w=0.3u l=0.6u
 xe15 x15 vdd vss vss sg13_hv_nmos w=0.3u l=0.45u
 
 
-* fifteen more read-port gates on each replica word line, so the replica row driver
-* switches with the load of a real row
-xgr1 vss rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgr2 vss rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgr3 vss rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgr4 vss rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgr5 vss rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgr6 vss rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgr7 vss rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgr8 vss rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgr9 vss rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgr10 vss rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgr11 vss rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgr12 vss rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgr13 vss rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgr14 vss rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgr15 vss rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgb1 vss rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgb2 vss rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgb3 vss rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgb4 vss rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgb5 vss rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgb6 vss rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgb7 vss rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgb8 vss rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgb9 vss rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgb10 vss rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgb11 vss rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgb12 vss rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgb13 vss rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgb14 vss rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
-xgb15 vss rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
+* fifteen more gate loads on each replica word line, so the replica row driver switches with
+* the load of a real row. They are inverters on idle nodes, because devices with drain and source
+* on one rail stopped the simulator with a timestep too small.
+xgr1 loadr1 rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgrp1 loadr1 rwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgr2 loadr2 rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgrp2 loadr2 rwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgr3 loadr3 rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgrp3 loadr3 rwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgr4 loadr4 rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgrp4 loadr4 rwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgr5 loadr5 rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgrp5 loadr5 rwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgr6 loadr6 rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgrp6 loadr6 rwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgr7 loadr7 rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgrp7 loadr7 rwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgr8 loadr8 rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgrp8 loadr8 rwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgr9 loadr9 rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgrp9 loadr9 rwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgr10 loadr10 rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgrp10 loadr10 rwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgr11 loadr11 rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgrp11 loadr11 rwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgr12 loadr12 rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgrp12 loadr12 rwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgr13 loadr13 rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgrp13 loadr13 rwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgr14 loadr14 rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgrp14 loadr14 rwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgr15 loadr15 rwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgrp15 loadr15 rwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgb1 loadb1 rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgbp1 loadb1 rwlbr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgb2 loadb2 rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgbp2 loadb2 rwlbr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgb3 loadb3 rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgbp3 loadb3 rwlbr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgb4 loadb4 rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgbp4 loadb4 rwlbr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgb5 loadb5 rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgbp5 loadb5 rwlbr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgb6 loadb6 rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgbp6 loadb6 rwlbr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgb7 loadb7 rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgbp7 loadb7 rwlbr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgb8 loadb8 rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgbp8 loadb8 rwlbr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgb9 loadb9 rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgbp9 loadb9 rwlbr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgb10 loadb10 rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgbp10 loadb10 rwlbr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgb11 loadb11 rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgbp11 loadb11 rwlbr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgb12 loadb12 rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgbp12 loadb12 rwlbr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgb13 loadb13 rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgbp13 loadb13 rwlbr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgb14 loadb14 rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgbp14 loadb14 rwlbr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgb15 loadb15 rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgbp15 loadb15 rwlbr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 
 * estimated wire loads, the same as a column's read bitline and a row's word lines
 cw_rblr rblr vss 16f

@@ -139,19 +139,20 @@ xrepp0 repx rephib vdd vdd sg13_hv_pmos w=1u l=0.4u $ series pair, drives level 
 xrepp1 selr replob repx vdd sg13_hv_pmos w=1u l=0.4u $ series pair, drives level shifter
 
 * replica fanout
-* Three idle nor2 input loads on each replica predecoder line, so selr sees the fanout of a real
-* predecoder line. Drain and source sit on the rail, so these devices do not leak.
-xloadlo0n vss replob vss vss sg13_hv_nmos w=0.3u l=0.45u $ matches a nor2 input
-xloadlo0p vdd replob vdd vdd sg13_hv_pmos w=1u l=0.4u $ matches a nor2 input
-xloadlo1n vss replob vss vss sg13_hv_nmos w=0.3u l=0.45u $ matches a nor2 input
-xloadlo1p vdd replob vdd vdd sg13_hv_pmos w=1u l=0.4u $ matches a nor2 input
-xloadlo2n vss replob vss vss sg13_hv_nmos w=0.3u l=0.45u $ matches a nor2 input
-xloadlo2p vdd replob vdd vdd sg13_hv_pmos w=1u l=0.4u $ matches a nor2 input
-xloadhi0n vss rephib vss vss sg13_hv_nmos w=0.3u l=0.45u $ matches a nor2 input
-xloadhi0p vdd rephib vdd vdd sg13_hv_pmos w=1u l=0.4u $ matches a nor2 input
-xloadhi1n vss rephib vss vss sg13_hv_nmos w=0.3u l=0.45u $ matches a nor2 input
-xloadhi1p vdd rephib vdd vdd sg13_hv_pmos w=1u l=0.4u $ matches a nor2 input
-xloadhi2n vss rephib vss vss sg13_hv_nmos w=0.3u l=0.45u $ matches a nor2 input
-xloadhi2p vdd rephib vdd vdd sg13_hv_pmos w=1u l=0.4u $ matches a nor2 input
+* Three nor2-input loads on each replica predecoder line, so selr sees the fanout of a real
+* predecoder line. Each is an inverter driving its own idle node, because a device with drain
+* and source on one rail stopped the simulator with a timestep too small.
+xloadlo0n loadlo0 replob vss vss sg13_hv_nmos w=0.3u l=0.45u $ matches a nor2 input
+xloadlo0p loadlo0 replob vdd vdd sg13_hv_pmos w=1u l=0.4u $ matches a nor2 input
+xloadlo1n loadlo1 replob vss vss sg13_hv_nmos w=0.3u l=0.45u $ matches a nor2 input
+xloadlo1p loadlo1 replob vdd vdd sg13_hv_pmos w=1u l=0.4u $ matches a nor2 input
+xloadlo2n loadlo2 replob vss vss sg13_hv_nmos w=0.3u l=0.45u $ matches a nor2 input
+xloadlo2p loadlo2 replob vdd vdd sg13_hv_pmos w=1u l=0.4u $ matches a nor2 input
+xloadhi0n loadhi0 rephib vss vss sg13_hv_nmos w=0.3u l=0.45u $ matches a nor2 input
+xloadhi0p loadhi0 rephib vdd vdd sg13_hv_pmos w=1u l=0.4u $ matches a nor2 input
+xloadhi1n loadhi1 rephib vss vss sg13_hv_nmos w=0.3u l=0.45u $ matches a nor2 input
+xloadhi1p loadhi1 rephib vdd vdd sg13_hv_pmos w=1u l=0.4u $ matches a nor2 input
+xloadhi2n loadhi2 rephib vss vss sg13_hv_nmos w=0.3u l=0.45u $ matches a nor2 input
+xloadhi2p loadhi2 rephib vdd vdd sg13_hv_pmos w=1u l=0.4u $ matches a nor2 input
 
 .ends wk_row_decoder

@@ -26,9 +26,9 @@ xu0ap u0a det vdd vdd sg13_hv_pmos w=0.3u l=1.6u
 xu0an u0a det vss vss sg13_hv_nmos w=0.3u l=1.6u
 xu0bp u0b u0a vdd vdd sg13_hv_pmos w=0.3u l=1.6u
 xu0bn u0b u0a vss vss sg13_hv_nmos w=0.3u l=1.6u
-* gate-only dummy matching the next unit input, so every unit sees the same load and the steps stay equal
-xd0p vdd u0b vdd vdd sg13_hv_pmos w=0.3u l=1.6u
-xd0n vss u0b vss vss sg13_hv_nmos w=0.3u l=1.6u
+* dummy inverter matching the next unit input, so every unit sees the same load and the steps stay equal
+xd0p dummy0 u0b vdd vdd sg13_hv_pmos w=0.3u l=1.6u
+xd0n dummy0 u0b vss vss sg13_hv_nmos w=0.3u l=1.6u
 xm0dpa m0d u0b vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 xm0dpb m0d sel0 vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 xm0dna m0d u0b m0d_mid vss sg13_hv_nmos w=0.3u l=0.45u
@@ -51,8 +51,8 @@ xu2ap u2a u1b vdd vdd sg13_hv_pmos w=0.3u l=1.6u
 xu2an u2a u1b vss vss sg13_hv_nmos w=0.3u l=1.6u
 xu2bp u2b u2a vdd vdd sg13_hv_pmos w=0.3u l=1.6u
 xu2bn u2b u2a vss vss sg13_hv_nmos w=0.3u l=1.6u
-xd1p vdd u2b vdd vdd sg13_hv_pmos w=0.3u l=1.6u
-xd1n vss u2b vss vss sg13_hv_nmos w=0.3u l=1.6u
+xd1p dummy1 u2b vdd vdd sg13_hv_pmos w=0.3u l=1.6u
+xd1n dummy1 u2b vss vss sg13_hv_nmos w=0.3u l=1.6u
 xm1dpa m1d u2b vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 xm1dpb m1d sel1 vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 xm1dna m1d u2b m1d_mid vss sg13_hv_nmos w=0.3u l=0.45u
@@ -83,8 +83,8 @@ xu6ap u6a u5b vdd vdd sg13_hv_pmos w=0.3u l=1.6u
 xu6an u6a u5b vss vss sg13_hv_nmos w=0.3u l=1.6u
 xu6bp u6b u6a vdd vdd sg13_hv_pmos w=0.3u l=1.6u
 xu6bn u6b u6a vss vss sg13_hv_nmos w=0.3u l=1.6u
-xd2p vdd u6b vdd vdd sg13_hv_pmos w=0.3u l=1.6u
-xd2n vss u6b vss vss sg13_hv_nmos w=0.3u l=1.6u
+xd2p dummy2 u6b vdd vdd sg13_hv_pmos w=0.3u l=1.6u
+xd2n dummy2 u6b vss vss sg13_hv_nmos w=0.3u l=1.6u
 xm2dpa m2d u6b vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 xm2dpb m2d sel2 vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 xm2dna m2d u6b m2d_mid vss sg13_hv_nmos w=0.3u l=0.45u

@@ -21,3 +21,11 @@ The cell states are now given with `.nodeset` on every cell node, so the operati
 
 The sense-path run and the power deck, both at trim code 3 and the typical corner, stopped with a timestep too small about 31 ns after a read began (at 1.331 us and 1.3308 us), blaming a pin node behind its 1 kOhm source. It happened at a relative tolerance of 1e-3 with either integration method and with or without KLU. Saving every node of a run that went through showed no contention or unusually fast edge there, only the slow nodes inside the trimmed delay and the mid nodes of off stacks, which float on leakage.
 The power deck went through with any of these: a relative tolerance of 3e-4 or 1e-4, a time step of 1 ns, trtol=1, or rshunt=1e15. The command benches and the power deck now run with rshunt=1e15, which puts 1 fS from every node to ground (about 3 pA over the whole macro at 1.2 V). The standby and retention decks keep no shunt, because their figures are leakage.
+
+## Timestep too small at the sense-enable edge of the whole macro
+
+The 4-cycle run of the whole macro at the typical corner stopped with a timestep too small 10 ns into its first read, just before SAE rose, and rshunt=1e15 did not help there. The same deck went through once the 48 gate-only dummy devices (drain, source and bulk on one rail) of the delay line, the decoder's replica row and the replica column were replaced by capacitors. Those dummy loads are now inverters that drive idle nodes of their own, which keeps their gate load, and the 4-cycle run goes through with no error. No device of the macro has its drain on its source any more.
+
+## Standby run did not end in 20 minutes
+
+The standby deck ran a 2 s transient with a current tolerance of 1e-16 A and had not finished after 20 minutes. The run is now 50 ms long with a tolerance of 1e-15 A and takes about 2 minutes. Its current moved by 0.05 % between the windows at 20 ms and 45 ms, while the held 1 of a cell keeps sagging for about a second (see the first note), which does not show in the supply current.
