@@ -2,7 +2,7 @@ wenkeep active power, write and read of one word alternating at 1 MHz
 .include cells/wk_array.spice
 .include cells/wk_macro.spice
 .include benches/power_state.spice
-.option klu method=gear reltol=1e-3 abstol=1e-14 rshunt=1e15
+.option klu method=gear reltol=3e-4 abstol=1e-14 rshunt=1e15
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vdd + vddh_offset}

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -11,7 +12,10 @@ CELLS = ROOT / "cells"
 # the levels above the leaf cells, which the configuration does not list
 LEVELS = ("wk_array", "wk_macro")
 
-OPTIONS = ".option klu method=gear reltol=1e-3 abstol=1e-14 rshunt=1e15"
+OPTIONS = ".option klu method=gear reltol=3e-4 abstol=1e-14 rshunt=1e15"
+# At a relative tolerance of 1e-3 about one run in three stopped with a timestep too small near
+# the sense-enable edge. Such a run is repeated once at this tighter tolerance.
+TIGHT_OPTIONS = ".option klu method=gear reltol=1e-4 abstol=1e-14 rshunt=1e15"
 
 
 class SimulationError(Exception):
@@ -84,12 +88,26 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+class TimestepTooSmall(SimulationError):
+    pass
+
+
 def run(deck, folder, name, raw=True):
     """Runs one batch deck and returns the path of its raw file.
 
     ngspice refuses .meas in batch mode with a raw file, so a deck of measures runs with raw=False
     and its results are read from the log by measures().
     """
+    try:
+        return _run(deck, folder, name, raw)
+    except TimestepTooSmall as error:
+        if OPTIONS not in deck:
+            raise
+        print(f"{error}; repeated at reltol=1e-4", file=sys.stderr)
+        return _run(deck.replace(OPTIONS, TIGHT_OPTIONS), folder, name, raw)
+
+
+def _run(deck, folder, name, raw):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -106,7 +124,8 @@ def run(deck, folder, name, raw=True):
     failed = re.search(r"(?im)^(error|.*simulation aborted|.*timestep too small|.*measure.*failed)", text)
     if result.returncode != 0 or failed or (raw and not raw_path.exists()):
         reason = failed.group(0).strip() if failed else f"exit code {result.returncode}"
-        raise SimulationError(f"ngspice failed on {deck_path}: {reason}")
+        stop = TimestepTooSmall if "timestep too small" in reason.lower() else SimulationError
+        raise stop(f"ngspice failed on {deck_path}: {reason}")
     return raw_path
 
 

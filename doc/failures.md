@@ -29,3 +29,7 @@ The 4-cycle run of the whole macro at the typical corner stopped with a timestep
 ## Standby run did not end in 20 minutes
 
 The standby deck ran a 2 s transient with a current tolerance of 1e-16 A and had not finished after 20 minutes. The run is now 50 ms long with a tolerance of 1e-15 A and takes about 2 minutes. Its current moved by 0.05 % between the windows at 20 ms and 45 ms, while the held 1 of a cell keeps sagging for about a second (see the first note), which does not show in the supply current.
+
+## Timestep too small at the sense-enable edge, again
+
+With the dummy devices gone, a sense-path run at the typical corner still stopped with a timestep too small 18 ns into a read, near the rising edge of SAE, at a relative tolerance of 1e-3. The same deck went through at 3e-4 and at 1e-4, and also with trtol=1 or chgtol=1e-16 added. The command benches and the power deck now run at 3e-4, and a command-bench run that still stops this way is repeated once at 1e-4 with a note in its log. The cause inside the model or the circuit was not found.
