@@ -99,7 +99,10 @@ corner, layout and model phase and are held in the pending list.
      - ``standby_typical`` and ``standby_fast_hot`` in CI.
    * - R1
      - EN had no setup or hold time, so dropping EN as CLK falls after a write gates D to 0
-       while WWL is still open, and the written ones can be lost.
+       while WWL is still open, and the written ones can be lost. A sense-path run at the typical
+       corner showed it: with EN falling as CLK fell, a written 1 ended at 0.86 V against 0.53 V on
+       its other node, a lead of 0.28 VDD, short of the 0.3 VDD that a flipped cell needs. With
+       EN held to the hold limit the lead was 0.63 V.
      - Blocks the specification
      - EN has the setup and hold times of WE, A and D.
      - The macro bench drops EN at its hold limit after the write of address 15, raises it again
@@ -110,4 +113,6 @@ corner, layout and model phase and are held in the pending list.
      - Blocks the specification
      - The macro bench counts an error for every WWL or RWL that moves in a cycle that does not
        address its row, and for the addressed line that fails to move.
-     - ``row_select_errors``, added into ``bit_errors`` (``function_typical``).
+     - ``row_select_errors``, added into ``bit_errors`` (``function_typical``). Unit tests feed the
+       count synthetic word lines of an aliased row (address bit 3 lost) and of a second row moving.
+       No circuit run with a faulty decoder has been made.

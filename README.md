@@ -47,7 +47,25 @@ Inputs are not registered. EN, WE, A and D must be stable from 50 ns before CLK 
 
 Every figure is from a schematic simulation in ngspice with the kit's PSP models, the listed cells and estimated wire loads, run by `signoff sim` or `signoff run` on signoff/wenkeep.toml. None comes from an extracted layout or from the model, neither of which exists yet. Rows of the specification that are not met or not built stand in signoff/pending, which CI prints.
 
-RESULTS_TABLE
+The figures below come from one `signoff run` of the CI command in a clean clone (the run recorded under Run time), on the schematic. Each row names its bench.
+
+| Row | Limit | Result | Corner | Bench |
+|---|---|---|---|---|
+| Function, checkerboard and inverse at 1 MHz | 0 bits | 0 bits, both patterns | typical | macro |
+| Bit errors after trim, every corner | 0 bits | 0 bits at typical, slow, fast and slow_n_fast_p, both patterns; at slow_n_fast_p pattern 1 and fast_n_slow_p the runs stopped with a timestep too small and were void, although their repeats at a tighter tolerance gave 0 bits | each corner | macro |
+| Read access, clock to Q after trim | 400 ns (stretch 150 ns) | 53.6 ns | slow, 1.08 V, 0 C | macro |
+| Read access, other corners | | 28.4 ns typical, 19.5 ns fast, 37.2 ns slow_n_fast_p, 39.5 ns fast_n_slow_p (the last from the void repeats) | | macro |
+| Read-bitline margin at SAE after trim | 100 mV | 509 mV typical, 471 mV slow, 513 mV fast, 482 mV slow_n_fast_p, 404 mV fast_n_slow_p | each corner | trim |
+| Margin at the untrimmed code 3 | | 462, 443, 448, 480 and 300 mV, in the same order | each corner | trim |
+| Trim code found at 27 C and 1.2 V | 0 to 7 | 1 at every corner | each corner | trim |
+| Margin of 20 mismatch samples, trimmed at 27 C and 1.2 V, held at 1.08 V and 0 C | 100 mV | 421 mV worst of 18 samples; 2 samples gave no value (their trip sweep lost its operating point) | slow | trim |
+| Standby current, VDD plus VDDH | 2 nA (stretch 0.5 nA) | 0.026 nA | typical | standby |
+| Standby current, VDD plus VDDH | 150 nA | 3.46 nA | fast, 1.32 V, 70 C | standby |
+| Average power, write and read alternating at 1 MHz | 10 uW | void in this run (the deck stopped at 5.3 us); 1.57 uW in an earlier run of the deck, on the cells before the change noted in doc/failures.md | typical | power |
+| Worst retention voltage of 200 mismatch cells | 0.6 V | 0.40 V slow 0 C, 0.60 V slow 70 C, 0.50 V fast 0 C; fast 70 C failed at every level from 0.6 V down | slow and fast, 0 and 70 C | retention |
+| Model read access against the transistors | 15 % | not built | every corner | model |
+
+The trim bench also prints the sense trip (50.1 % of VDD at fast_n_slow_p to 54.9 % at slow_n_fast_p), the trim step (9.9 ns at slow, 5.6 ns at typical, 4.2 ns at fast), the overlap of RWL and RWLB above 0.5 V (0 ns at every corner) and the sag of a read-0 bitline at SAE for a cell written one cycle earlier (135 mV at fast_n_slow_p, 41 mV at slow). The sense trip is taken from a DC sweep of each read column's own sense inverter, in the same netlist as the transient. The retention bench steps VDD and VDDH down from 0.6 V in 50 mV steps to 0.15 V and holds each step for 1 s, so its figure is the lowest step that every cell survived, and 1.32 V means that no step passed. Area per bit is reported once the array is drawn.
 
 ## Usage
 
@@ -78,4 +96,16 @@ The project needs the `signoff` command on the PATH. It is the project's sign-of
 
 ## Run time
 
-RUN_TIME
+A 4-cycle run of the whole macro (two writes and two reads at the typical corner) took 231 s of elapsed time for parsing, the operating point and the transient, with two other simulations on the machine. Its trim search took 94 s more and the operating point of the periphery 9 s. The macro bench is therefore allowed 100 minutes.
+
+The recorded CI run, `bash .ci/run` in a clean clone with an empty HOME on 8 cores, took 97 minutes (19:53 to 21:30), well over the 30-minute aim and the 45 minutes of the plan. Three macro runs and one trim run stopped with a timestep too small and were repeated at a tighter tolerance, which took up to 40 minutes each and which the sign-off then voided. The elapsed time of each run, added up per bench (runs went side by side, so these are upper bounds of core-minutes):
+
+| Bench | Runs | Minutes, added up | Longest run |
+|---|---|---|---|
+| macro | 10 | 459 | 70 min |
+| trim | 25 | 154 | 12 min |
+| standby | 2 | 3 | 2 min |
+| power | 1 | 5 | 5 min |
+| retention | 40 | 6 | 0.4 min |
+
+That run ended SIGNOFF FAIL, because four rows that missed (bit_errors, trim_mismatch, retention_voltage and active_power) were not yet on the pending list. They are listed now with their reasons, and no other file that the run reads has changed since, so the same run now ends SIGNOFF OPEN. The fault check passed: the planted slip in the row-driver level shifter raised the standby current past its limit.

@@ -33,3 +33,19 @@ The standby deck ran a 2 s transient with a current tolerance of 1e-16 A and had
 ## Timestep too small at the sense-enable edge, again
 
 With the dummy devices gone, a sense-path run at the typical corner still stopped with a timestep too small 18 ns into a read, near the rising edge of SAE, at a relative tolerance of 1e-3. The same deck went through at 3e-4 and at 1e-4, and also with trtol=1 or chgtol=1e-16 added. The command benches and the power deck now run at 3e-4, and a command-bench run that still stops this way is repeated once at 1e-4 with a note in its log. The cause inside the model or the circuit was not found.
+
+## Held 1 lost at 0.6 V at the fast corner and 70 C
+
+In the retention bench at the fast corner and 70 C, every one of the 10 mismatch samples lost cells at the first step (0.6 V held for 1 s). The cells that held 1 against a write bitline at 0 V ended with both nodes within 3 mV of ground. The same bench without mismatch had passed down to 0.55 V. At 70 C the body-effected header cannot hold the 1 node against the leakage of the access device and of the off stack, and the cell falls into the state with both nodes low, which the DLS inverters also hold. Not fixed yet. The row stays open with its figure.
+
+## Power deck stopped at 5.3 us
+
+In the CI run the power deck stopped with a timestep too small at 5.33 us, near a sense-enable edge, at a relative tolerance of 3e-4. A plain deck has no repeat at a tighter tolerance, so the run is void and its later reads were measured against stale values. Not fixed yet.
+
+## Trip sweep lost its operating point in two mismatch samples
+
+In two of the 20 mismatch samples of the slow corner, the DC sweep that finds each sense inverter's trip stopped with "Transient op failed, timestep too small" at its first point (at 1.08 V and 0 C in one sample, at 27 C and 1.2 V in the other). That sweep starts with no state in the bitcells, so their floating nodes have to be found by the operating point. Not fixed yet. The other 18 samples gave margins of 421 mV or more after trim.
+
+## Repeated runs voided by the sign-off
+
+In the CI run, three macro runs (slow_n_fast_p pattern 1, fast_n_slow_p patterns 0 and 1) and one mismatch sample of the trim bench stopped with a timestep too small at a relative tolerance of 3e-4. Each was repeated at 1e-4 and then ran through, the macro runs with 0 bit errors. The note of the repeat in the bench's log carries ngspice's message, and the sign-off voids every run whose log shows it, so those runs gave no value and the repeat only cost time (up to 40 minutes a run). The stops have to be removed at their cause, or the tolerance of the first run tightened for every run. Until then the rows stay open.
