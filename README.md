@@ -58,7 +58,7 @@ The figures below come from one `signoff run` of the CI command in a clean clone
 | Read-bitline margin at SAE after trim | 100 mV | 509 mV typical, 471 mV slow, 513 mV fast, 482 mV slow_n_fast_p, 404 mV fast_n_slow_p | each corner | trim |
 | Margin at the untrimmed code 3 | | 462, 443, 448, 480 and 300 mV, in the same order | each corner | trim |
 | Trim code found at 27 C and 1.2 V | 0 to 7 | 1 at every corner | each corner | trim |
-| Margin of 20 mismatch samples, trimmed at 27 C and 1.2 V, held at 1.08 V and 0 C | 100 mV | 421 mV worst of 18 samples; 2 samples gave no value (their trip sweep lost its operating point) | slow | trim |
+| Margin of 20 mismatch samples, trimmed at 27 C and 1.2 V, held at 1.08 V and 0 C | 100 mV | 421 mV worst of 17 samples; 3 gave no value (two trip sweeps lost their operating point, and one run was repeated at a tighter tolerance and voided) | slow | trim |
 | Standby current, VDD plus VDDH | 2 nA (stretch 0.5 nA) | 0.026 nA | typical | standby |
 | Standby current, VDD plus VDDH | 150 nA | 3.46 nA | fast, 1.32 V, 70 C | standby |
 | Average power, write and read alternating at 1 MHz | 10 uW | void in this run (the deck stopped at 5.3 us); 1.57 uW in an earlier run of the deck, on the cells before the change noted in doc/failures.md | typical | power |
@@ -108,4 +108,4 @@ The recorded CI run, `bash .ci/run` in a clean clone with an empty HOME on 8 cor
 | power | 1 | 5 | 5 min |
 | retention | 40 | 6 | 0.4 min |
 
-That run ended SIGNOFF FAIL, because four rows that missed (bit_errors, trim_mismatch, retention_voltage and active_power) were not yet on the pending list. They are listed now with their reasons, and no other file that the run reads has changed since, so the same run now ends SIGNOFF OPEN. The fault check passed: the planted slip in the row-driver level shifter raised the standby current past its limit.
+That run ended SIGNOFF FAIL, because four rows that missed (bit_errors, trim_mismatch, retention_voltage and active_power) were not yet on the pending list. They are listed now with their reasons. No other file that the run reads has changed since, so a repeat of the run is expected to end SIGNOFF OPEN, but that repeat has not been made. The fault check passed: the planted slip in the row-driver level shifter raised the standby current past its limit.
