@@ -14,8 +14,8 @@ The sense-trip deck printed no trip. ngspice does not evaluate `.meas` in batch 
 
 ## Operating point of the whole macro took over ten minutes
 
-The standby deck held every cell node with `.ic` and a current tolerance of 1e-16 A, and its operating point had not finished after 12 minutes of CPU time. With `.ic` the operating point of the whole macro did not finish in 8 minutes at any tolerance tried, while without any starting state it took about 2.5 minutes.
-The cell states are now given with `.nodeset` on every cell node, so the operating point settles the held state from them, and the macro bench checks at time zero that every cell holds the intended starting word.
+The standby deck held every cell node with `.ic` and a current tolerance of 1e-16 A, and its operating point had not finished after 12 minutes of CPU time. With `.ic` on the cells alone, the operating point of the whole macro did not finish in 8 minutes at any tolerance tried. Giving the cell states as `.nodeset` instead let it finish in about 2.5 minutes, but every cell then came out with both nodes low, a state that the DLS inverters also hold, so 128 cells did not start from the pattern.
+The cells are now held by `.ic`, and the periphery starts from `.nodeset` levels taken from an operating point of the same circuit with the array's cells left out, which takes about 10 s. The operating point of the whole macro then converges directly. The macro bench makes that periphery operating point itself, the standby and power decks include levels that tools/gen_state.py made at the typical corner, and the macro bench checks at time zero that every cell holds the intended starting word.
 
 ## Timestep too small about 31 ns into a read at trim code 3
 
