@@ -23,26 +23,27 @@ corner, layout and model phase and are held in the pending list.
        data device is 0.6 um long, where its current ratio between a gate at VDD and at 0.75 V
        peaks (9.2 at fast_n_slow_p, 0 C, short of the ratio of 10 that the plan asks for).
      - The trim bench writes each read cell through the bitlines one cycle earlier and prints
-       ``read0_sag_mv``. Every corner: not yet run.
+       ``read0_sag_mv``, 135 mV at fast_n_slow_p and at most 84 mV elsewhere in the CI run.
    * - O2
      - RWL and RWLB conduct together at the start of a read and drain RBL through X.
      - Costs margin
      - The row driver is a break-before-make pair, so RWLB falls before RWL rises and RWL falls
        before RWLB rises.
-     - The trim bench prints ``rwl_overlap_ns`` (both lines above 0.5 V). Every corner: not yet
-       run.
+     - The trim bench prints ``rwl_overlap_ns`` (both lines above 0.5 V), 0 ns at all five
+       corners in the CI run.
    * - O3
      - D was allowed to move exactly when WWL closed at the slow corner.
      - Costs margin
      - D is held 200 ns after CLK falls, and WWL closes from the level-shifted global write
        enable without waiting for the row's own shifter.
      - Every cycle of the macro bench moves D at its hold limit, and the write to address 8 moves
-       A at its setup limit (``function_typical``). Every corner: not yet run.
+       A at its setup limit (``function_typical``), and ``bit_errors`` runs the same cycles at every
+       corner.
    * - O4
      - A sense trip near 0.7 VDD cannot be reached, because VTN + abs(VTP) exceeds VDD.
      - Minor
-     - The sense inverter trips near 0.52 VDD, and the replica detector is that same cell with
-       the same load.
+     - The sense inverter trips between 0.50 and 0.55 VDD (50.1 % at fast_n_slow_p to 54.9 % at
+       slow_n_fast_p in the CI run), and the replica detector is that same cell with the same load.
      - The trim bench prints ``sense_trip_pct``.
    * - L1
      - With VDDH at VDD a held 1 leaks into a bitline at 0 V, and a late VDDH opens every WWL at
