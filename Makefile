@@ -1,19 +1,32 @@
 PYTHON ?= python3
+# klayout's own python, for the kit's PCells
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/wenkeep.toml
+ARRAY_CONFIG := signoff/array.toml
 
-.PHONY: all cells states check test signoff macro-typical sim clean
+.PHONY: all cells states layout check test signoff macro-typical sim clean
 
-all: cells
+all: cells states layout
 
 # generated netlists, committed beside their generators
-cells: cells/wk_array.spice
+cells: cells/wk_array.spice cells/wk_array_load.spice
 
-cells/wk_array.spice: tools/gen_array.py
-	$(PYTHON) tools/gen_array.py $@
+cells/wk_array.spice cells/wk_array_load.spice &: tools/gen_array.py
+	$(PYTHON) tools/gen_array.py cells
 
-# starting states of the whole-macro decks, remade after a change to any cell's nodes
-states:
-	$(PYTHON) tools/gen_state.py standby power
+# starting states of the whole-macro decks, made at build time because they follow every cell
+STATES := build/states/standby_state.spice build/states/power_state.spice
+
+states: $(STATES)
+
+build/states/%_state.spice: benches/%.sp tools/gen_state.py wenkeep/stimulus.py $(wildcard cells/*.spice)
+	$(PYTHON) tools/gen_state.py $*
+
+# the drawn array, made from the bitcell's sizes
+layout: build/gds/wk_array.gds
+
+build/gds/wk_array.gds: tools/draw_array.py cells/wk_bitcell.spice
+	$(LAYOUT_PYTHON) tools/draw_array.py
 
 # the test command of CI: unit tests, then the whole sign-off
 check: test signoff
@@ -21,17 +34,18 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: cells states layout
 	signoff run $(CONFIG)
+	signoff run $(ARRAY_CONFIG)
 
 # the whole macro writing and reading both patterns at the typical corner
-macro-typical: cells
+macro-typical: cells states
 	signoff sim $(CONFIG) macro --corner typical --samples 0 --at pattern=0,1
 
 # one bench at one corner while designing: make sim BENCH=trim CORNER=slow
 BENCH ?= macro
 CORNER ?= typical
-sim: cells
+sim: cells states
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 clean:

@@ -1,8 +1,9 @@
 wenkeep active power, write and read of one word alternating at 1 MHz
 .include cells/wk_array.spice
+.include cells/wk_array_load.spice
 .include cells/wk_macro.spice
-.include benches/power_state.spice
-.option klu method=gear reltol=3e-4 abstol=1e-14 rshunt=1e15
+.include build/states/power_state.spice
+.option klu method=trap reltol=1e-3 abstol=1e-12 chgtol=1e-16
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vdd + vddh_offset}
@@ -44,6 +45,34 @@ rd15 dodd d15 1k
 rtrim0 high trim0 1k
 rtrim1 high trim1 1k
 rtrim2 low trim2 1k
+
+* routed wire of each input pin
+cw_clk clk 0 20f
+cw_en en 0 20f
+cw_we we 0 20f
+cw_a0 a0 0 20f
+cw_a1 a1 0 20f
+cw_a2 a2 0 20f
+cw_a3 a3 0 20f
+cw_d0 d0 0 20f
+cw_d1 d1 0 20f
+cw_d2 d2 0 20f
+cw_d3 d3 0 20f
+cw_d4 d4 0 20f
+cw_d5 d5 0 20f
+cw_d6 d6 0 20f
+cw_d7 d7 0 20f
+cw_d8 d8 0 20f
+cw_d9 d9 0 20f
+cw_d10 d10 0 20f
+cw_d11 d11 0 20f
+cw_d12 d12 0 20f
+cw_d13 d13 0 20f
+cw_d14 d14 0 20f
+cw_d15 d15 0 20f
+cw_trim0 trim0 0 20f
+cw_trim1 trim1 0 20f
+cw_trim2 trim2 0 20f
 
 xmacro clk en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 trim0 trim1 trim2
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vddh 0 wk_macro

@@ -1,52 +1,52 @@
 wenkeep data retention voltage, 20 bitcells with VDD and VDDH stepped down
-.option klu method=gear reltol=1e-3 abstol=1e-15
+* abstol 1e-15 gave the same figure at over fifty times the run time
+.option klu method=gear reltol=1e-3 abstol=1e-14
 
-* each step ramps both supplies down, holds them for 1 s, restores them and checks every cell
+* each step ramps both supplies down, holds them for 10 s, restores them and checks every cell
 vdd vdd 0 pwl(0 {vdd}
-+ 0.010 {vdd} 0.011 {0.6} 1.011 {0.6} 1.012 {vdd}
-+ 1.042 {vdd} 1.043 {0.55} 2.043 {0.55} 2.044 {vdd}
-+ 2.074 {vdd} 2.075 {0.5} 3.075 {0.5} 3.076 {vdd}
-+ 3.106 {vdd} 3.107 {0.45} 4.107 {0.45} 4.108 {vdd}
-+ 4.138 {vdd} 4.139 {0.4} 5.139 {0.4} 5.140 {vdd}
-+ 5.170 {vdd} 5.171 {0.35} 6.171 {0.35} 6.172 {vdd}
-+ 6.202 {vdd} 6.203 {0.3} 7.203 {0.3} 7.204 {vdd}
-+ 7.234 {vdd} 7.235 {0.25} 8.235 {0.25} 8.236 {vdd}
-+ 8.266 {vdd} 8.267 {0.2} 9.267 {0.2} 9.268 {vdd}
-+ 9.298 {vdd} 9.299 {0.15} 10.299 {0.15} 10.300 {vdd})
++ 0.010 {vdd} 0.011 {0.6} 10.011 {0.6} 10.012 {vdd}
++ 10.042 {vdd} 10.043 {0.55} 20.043 {0.55} 20.044 {vdd}
++ 20.074 {vdd} 20.075 {0.5} 30.075 {0.5} 30.076 {vdd}
++ 30.106 {vdd} 30.107 {0.45} 40.107 {0.45} 40.108 {vdd}
++ 40.138 {vdd} 40.139 {0.4} 50.139 {0.4} 50.140 {vdd}
++ 50.170 {vdd} 50.171 {0.35} 60.171 {0.35} 60.172 {vdd}
++ 60.202 {vdd} 60.203 {0.3} 70.203 {0.3} 70.204 {vdd}
++ 70.234 {vdd} 70.235 {0.25} 80.235 {0.25} 80.236 {vdd}
++ 80.266 {vdd} 80.267 {0.2} 90.267 {0.2} 90.268 {vdd}
++ 90.298 {vdd} 90.299 {0.15} 100.299 {0.15} 100.300 {vdd})
 vddh vddh 0 pwl(0 {vdd+vddh_offset}
-+ 0.010 {vdd+vddh_offset} 0.011 {0.6+vddh_offset} 1.011 {0.6+vddh_offset} 1.012 {vdd+vddh_offset}
-+ 1.042 {vdd+vddh_offset} 1.043 {0.55+vddh_offset} 2.043 {0.55+vddh_offset} 2.044 {vdd+vddh_offset}
-+ 2.074 {vdd+vddh_offset} 2.075 {0.5+vddh_offset} 3.075 {0.5+vddh_offset} 3.076 {vdd+vddh_offset}
-+ 3.106 {vdd+vddh_offset} 3.107 {0.45+vddh_offset} 4.107 {0.45+vddh_offset} 4.108 {vdd+vddh_offset}
-+ 4.138 {vdd+vddh_offset} 4.139 {0.4+vddh_offset} 5.139 {0.4+vddh_offset} 5.140 {vdd+vddh_offset}
-+ 5.170 {vdd+vddh_offset} 5.171 {0.35+vddh_offset} 6.171 {0.35+vddh_offset} 6.172 {vdd+vddh_offset}
-+ 6.202 {vdd+vddh_offset} 6.203 {0.3+vddh_offset} 7.203 {0.3+vddh_offset} 7.204 {vdd+vddh_offset}
-+ 7.234 {vdd+vddh_offset} 7.235 {0.25+vddh_offset} 8.235 {0.25+vddh_offset} 8.236 {vdd+vddh_offset}
-+ 8.266 {vdd+vddh_offset} 8.267 {0.2+vddh_offset} 9.267 {0.2+vddh_offset} 9.268 {vdd+vddh_offset}
-+ 9.298 {vdd+vddh_offset} 9.299 {0.15+vddh_offset} 10.299 {0.15+vddh_offset} 10.300 {vdd+vddh_offset})
++ 0.010 {vdd+vddh_offset} 0.011 {0.6+vddh_offset} 10.011 {0.6+vddh_offset} 10.012 {vdd+vddh_offset}
++ 10.042 {vdd+vddh_offset} 10.043 {0.55+vddh_offset} 20.043 {0.55+vddh_offset} 20.044 {vdd+vddh_offset}
++ 20.074 {vdd+vddh_offset} 20.075 {0.5+vddh_offset} 30.075 {0.5+vddh_offset} 30.076 {vdd+vddh_offset}
++ 30.106 {vdd+vddh_offset} 30.107 {0.45+vddh_offset} 40.107 {0.45+vddh_offset} 40.108 {vdd+vddh_offset}
++ 40.138 {vdd+vddh_offset} 40.139 {0.4+vddh_offset} 50.139 {0.4+vddh_offset} 50.140 {vdd+vddh_offset}
++ 50.170 {vdd+vddh_offset} 50.171 {0.35+vddh_offset} 60.171 {0.35+vddh_offset} 60.172 {vdd+vddh_offset}
++ 60.202 {vdd+vddh_offset} 60.203 {0.3+vddh_offset} 70.203 {0.3+vddh_offset} 70.204 {vdd+vddh_offset}
++ 70.234 {vdd+vddh_offset} 70.235 {0.25+vddh_offset} 80.235 {0.25+vddh_offset} 80.236 {vdd+vddh_offset}
++ 80.266 {vdd+vddh_offset} 80.267 {0.2+vddh_offset} 90.267 {0.2+vddh_offset} 90.268 {vdd+vddh_offset}
++ 90.298 {vdd+vddh_offset} 90.299 {0.15+vddh_offset} 100.299 {0.15+vddh_offset} 100.300 {vdd+vddh_offset})
 
-* standby bias: word lines off at vddh, write bitlines as the drivers hold them (wbl 0, wblb vdd),
-* read bitline precharged
-x1 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
-x2 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
-x3 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
-x4 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
-x5 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
-x6 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
-x7 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
-x8 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
-x9 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
-x10 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
-x11 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
-x12 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
-x13 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
-x14 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
-x15 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
-x16 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
-x17 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
-x18 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
-x19 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
-x20 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
+* standby bias: word lines off at vddh, both write bitlines at rest at vdd, read bitline precharged
+x1 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
+x2 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
+x3 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
+x4 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
+x5 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
+x6 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
+x7 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
+x8 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
+x9 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
+x10 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
+x11 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
+x12 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
+x13 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
+x14 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
+x15 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
+x16 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
+x17 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
+x18 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
+x19 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
+x20 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
 
 * cells 1 to 10 hold 1 and cells 11 to 20 hold 0, each its own instance with its own mismatch
 .ic v(x1.q)={vdd} v(x1.qb)=0 v(x1.hq)={vdd} v(x1.fqb)=0 v(x1.fq)={vdd*0.35} v(x1.hqb)={vdd*0.47} v(x1.x)=0
@@ -72,14 +72,14 @@ x20 vddh 0 vddh 0 vdd vdd vdd 0 wk_bitcell
 
 .control
 save v(x1.q) v(x1.qb) v(x2.q) v(x2.qb) v(x3.q) v(x3.qb) v(x4.q) v(x4.qb) v(x5.q) v(x5.qb) v(x6.q) v(x6.qb) v(x7.q) v(x7.qb) v(x8.q) v(x8.qb) v(x9.q) v(x9.qb) v(x10.q) v(x10.qb) v(x11.q) v(x11.qb) v(x12.q) v(x12.qb) v(x13.q) v(x13.qb) v(x14.q) v(x14.qb) v(x15.q) v(x15.qb) v(x16.q) v(x16.qb) v(x17.q) v(x17.qb) v(x18.q) v(x18.qb) v(x19.q) v(x19.qb) v(x20.q) v(x20.qb) v(vdd)
-tran 5m 10.320 0 20m
+tran 50m 100.34 0 200m
 
 * a step passes when every cell still holds its value after the supplies return
 let drv = v(vdd)[0]
 let failed = 0
 let step = 0
 foreach level 0.6 0.55 0.5 0.45 0.4 0.35 0.3 0.25 0.2 0.15
-  let check = (step + 1) * 1.032 - 1e-3
+  let check = (step + 1) * 10.032 - 1e-3
   let wrong = 0
   foreach cell 1 2 3 4 5 6 7 8 9 10
     meas tran high find v(x{$cell}.q) at=$&check

@@ -1,7 +1,8 @@
 wenkeep standby current, clock stopped
 .include cells/wk_array.spice
+.include cells/wk_array_load.spice
 .include cells/wk_macro.spice
-.include benches/standby_state.spice
+.include build/states/standby_state.spice
 .option klu method=gear reltol=1e-3 abstol=1e-15
 
 vdd vdd 0 {vdd}

@@ -1,4 +1,4 @@
-.subckt wk_control clk en we a0 a1 a2 a3 sae rwlr ag0 ag1 ag2 ag3 agb0 agb1 agb2 agb3 acc weh reh pchb vdd vddh vss
+.subckt wk_control clk en we a0 a1 a2 a3 sae rwlr wwlr ag0 ag1 ag2 ag3 agb0 agb1 agb2 agb3 acc weh reh pchb wbe vdd vddh vss
 
 * pin gates with en
 * Each pin meets en first in a nand2, so a floating pin draws no current while en is low.
@@ -68,6 +68,18 @@ xwrp0 wrx web vdd vdd sg13_hv_pmos w=0.6u l=0.4u $ series pair, drives level shi
 xwrp1 wr clkb wrx vdd sg13_hv_pmos w=0.6u l=0.4u $ series pair, drives level shifter
 xwrbn wrb wr vss vss sg13_hv_nmos w=0.3u l=0.45u $ minimum, leakage
 xwrbp wrb wr vdd vdd sg13_hv_pmos w=0.3u l=0.4u $ minimum, leakage
+
+* write bitline enable, wr or the dummy write word line not yet closed
+* The bitlines may return to vdd only once wwlr, loaded like a row, has risen well past
+* vdd - |vtp|. The detector's pmos is strong and its nmos long, so it trips high.
+xwdp wopen wwlr vdd vdd sg13_hv_pmos w=1u l=0.4u $ trip high, past vdd - |vtp|
+xwdn wopen wwlr vss vss sg13_hv_nmos w=0.3u l=1.5u $ trip high, past vdd - |vtp|
+xwcn wclosed wopen vss vss sg13_hv_nmos w=0.3u l=0.45u $ minimum, leakage
+xwcp wclosed wopen vdd vdd sg13_hv_pmos w=0.3u l=0.4u $ minimum, leakage
+xwben0 wbe wrb wbex vss sg13_hv_nmos w=1u l=0.45u $ series pair, 16 write drivers plus wire
+xwben1 wbex wclosed vss vss sg13_hv_nmos w=1u l=0.45u $ series pair, 16 write drivers plus wire
+xwbep0 wbe wrb vdd vdd sg13_hv_pmos w=1u l=0.4u $ 16 write drivers plus wire
+xwbep1 wbe wclosed vdd vdd sg13_hv_pmos w=1u l=0.4u $ 16 write drivers plus wire
 
 * read strobe, clk and not we
 xrdn0 rd clkb vss vss sg13_hv_nmos w=0.3u l=0.45u $ minimum, leakage

@@ -1,4 +1,4 @@
-.subckt wk_replica rwlr rwlbr rblr vdd vss
+.subckt wk_replica wwlr rwlr rwlbr rblr vdd vss
 
 * every port copies the bitcell read port sizes, so rblr discharges like a column read of a 1
 
@@ -119,9 +119,45 @@ xgbp14 loadb14 rwlbr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 xgb15 loadb15 rwlbr vss vss sg13_hv_nmos w=0.3u l=0.45u
 xgbp15 loadb15 rwlbr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 
+* dummy write word line, loaded like a row: sixteen access gates, each as an inverter on an
+* idle node of its own. Its far end tells the control when the bitlines may be released.
+xgw0 loadw0 wwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgwn0 loadw0 wwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgw1 loadw1 wwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgwn1 loadw1 wwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgw2 loadw2 wwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgwn2 loadw2 wwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgw3 loadw3 wwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgwn3 loadw3 wwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgw4 loadw4 wwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgwn4 loadw4 wwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgw5 loadw5 wwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgwn5 loadw5 wwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgw6 loadw6 wwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgwn6 loadw6 wwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgw7 loadw7 wwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgwn7 loadw7 wwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgw8 loadw8 wwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgwn8 loadw8 wwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgw9 loadw9 wwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgwn9 loadw9 wwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgw10 loadw10 wwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgwn10 loadw10 wwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgw11 loadw11 wwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgwn11 loadw11 wwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgw12 loadw12 wwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgwn12 loadw12 wwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgw13 loadw13 wwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgwn13 loadw13 wwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgw14 loadw14 wwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgwn14 loadw14 wwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+xgw15 loadw15 wwlr vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xgwn15 loadw15 wwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
+
 * estimated wire loads, the same as a column's read bitline and a row's word lines
-cw_rblr rblr vss 16f
-cw_rwlr rwlr vss 19.2f
-cw_rwlbr rwlbr vss 19.2f
+cw_rblr rblr vss 14.2f
+cw_rwlr rwlr vss 20f
+cw_rwlbr rwlbr vss 24.6f
+cw_wwlr wwlr vss 27.9f
 
 .ends wk_replica

@@ -77,8 +77,10 @@ def test_row_errors_count_a_second_row_moving():
 
 
 def test_a_wrong_latch_counts_as_no_margin():
-    right = trim.Read(code=1, margin_mv=250.0, latch_right=True, sae_ns=20, sag_mv=0, overlap_ns=0)
-    wrong = trim.Read(code=1, margin_mv=250.0, latch_right=False, sae_ns=20, sag_mv=0, overlap_ns=0)
+    right = trim.Read(code=1, stored=1, margin_mv=250.0, latch_right=True, sae_ns=20, sag_mv=0,
+                      overlap_ns=0)
+    wrong = trim.Read(code=1, stored=1, margin_mv=250.0, latch_right=False, sae_ns=20, sag_mv=0,
+                      overlap_ns=0)
     assert right.passed and right.effective_mv == 250.0
     assert not wrong.passed and wrong.effective_mv == 0.0
     assert trim.worst_read([right, wrong]) is wrong
@@ -115,3 +117,37 @@ def test_operating_point_reads_node_voltages(tmp_path):
     assert point["v(middle)"] == pytest.approx(0.3, abs=1e-9)
     assert point["v(top)"] == pytest.approx(1.2, abs=1e-9)
     assert not any(name.startswith("i(") for name in point)
+
+
+def test_enable_stays_low_after_the_last_cycle_that_drops_it():
+    cycles = [Cycle(write=True, address=0), Cycle(write=True, address=1, drop_enable=True)]
+    assert stimulus.pin_levels(cycles)["en"] == [(0.0, 1), (stimulus.change_ns(2), 0)]
+
+
+def test_a_run_that_starts_asleep_raises_enable_at_the_setup_limit():
+    levels = stimulus.pin_levels([Cycle(write=False, address=3)], awake=False)
+    assert levels["en"] == [(0.0, 0), (stimulus.clock_rise_ns(0) - stimulus.SETUP_NS, 1)]
+
+
+def test_every_pin_carries_its_source_resistance_and_wire():
+    text = stimulus.pin_sources([Cycle(write=True, address=0)], 1.2, 3)
+    for pin in ["clk", "en", "we", "a3", "d15", "trim2"]:
+        assert f"r{pin} {pin}_drive {pin} 1000" in text
+        assert f"cw_{pin} {pin} 0 20f" in text
+
+
+def test_held_pins_keep_the_levels_where_the_writes_ended():
+    state = {"v(clk_drive)": 0.0, "v(en_drive)": 0.0, "v(d3_drive)": 1.2, "v(xmacro.wbe)": 0.0}
+    text = macro.held_pins(state)
+    assert "vclk clk_drive 0 0" in text and "vd3 d3_drive 0 1.2" in text
+    assert "xmacro" not in text
+
+
+def test_the_reads_of_the_sense_path_see_a_settled_one_then_a_fresh_zero():
+    word, stored = trim.START_WORD, []
+    for cycle in trim.CYCLES:
+        if cycle.write:
+            word = cycle.data
+        else:
+            stored.append([(word >> column) & 1 for column in trim.READ_COLUMNS])
+    assert stored == [[1, 1], [0, 0]]

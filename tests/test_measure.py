@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from wenkeep import measure
 from wenkeep.measure import (MeasureError, bit_errors, crossing, delay, load, logic_level, margin,
                              overlap, value_at, word_at, worst)
 
@@ -320,3 +321,48 @@ def test_load_rejects_missing_file(tmp_path):
 def test_load_rejects_missing_trace(raw_file):
     with pytest.raises(MeasureError, match="v\\(xmacro.q0\\)"):
         load(raw_file, ["v(trig)", "v(xmacro.q0)"])
+
+
+# settling and final states
+
+def test_settling_time_of_a_known_exponential():
+    time = np.linspace(0.0, 100.0, 2001)
+    level = 0.8 + 0.4 * np.exp(-time / 2.0)
+    # 0.4 / 2 * exp(-t / 2) * 10 s of window falls below 10 mV near t = 7.4 s
+    found = measure.settling_time(time, level, 1e-3, 10.0)
+    assert found == pytest.approx(2.0 * np.log(0.4 * (1 - np.exp(-5.0)) / 0.01), abs=0.1)
+
+
+def test_settling_time_ignores_noise_below_the_rate():
+    time = np.linspace(0.0, 100.0, 101)
+    level = 0.84 + 0.002 * (-1.0) ** np.arange(101)
+    assert measure.settling_time(time, level, 1e-3, 10.0) == 0.0
+
+
+def test_settling_time_of_a_node_still_moving_is_the_end():
+    time = np.linspace(0.0, 100.0, 101)
+    assert measure.settling_time(time, 1.2 - 0.005 * time, 1e-3, 10.0) == 100.0
+
+
+def test_settling_time_rejects_a_bad_window():
+    with pytest.raises(MeasureError):
+        measure.settling_time([0.0, 1.0], [0.0, 1.0], 1e-3, 0.0)
+
+
+def test_final_state_takes_the_last_point(tmp_path):
+    path = tmp_path / "run.raw"
+    values = np.array([[0.0, 1.0, 5.0], [1e-9, 0.5, 6.0], [2e-9, 0.25, 7.0]], dtype="<f8")
+    path.write_bytes(b"Title: t\nDate: x\nPlotname: Transient Analysis\nFlags: real\n"
+                     b"No. Variables: 3\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n"
+                     b"\t1\tv(a)\tvoltage\n\t2\ti(vdd)\tcurrent\nBinary:\n" + values.tobytes())
+    assert measure.final_state(path) == {"v(a)": 0.25}
+
+
+def test_final_state_rejects_a_cut_file(tmp_path):
+    path = tmp_path / "run.raw"
+    values = np.array([[0.0, 1.0], [1e-9, 0.5]], dtype="<f8")
+    path.write_bytes(b"Title: t\nDate: x\nPlotname: Transient Analysis\nFlags: real\n"
+                     b"No. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n"
+                     b"\t1\tv(a)\tvoltage\nBinary:\n" + values.tobytes()[:-4])
+    with pytest.raises(MeasureError):
+        measure.final_state(path)

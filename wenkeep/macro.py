@@ -5,35 +5,56 @@ import sys
 from pathlib import Path
 
 from wenkeep import measure, spice, trim
-from wenkeep.stimulus import (BITS, WORDS, Cycle, PERIOD_NS, array_state, change_ns, checkerboard,
-                              clock_rise_ns, macro_instance, pin_sources)
+from wenkeep.stimulus import (BITS, Q_LOAD_FF, WORDS, Cycle, PERIOD_NS, array_state, change_ns,
+                              checkerboard, clock_rise_ns, macro_instance, pin_sources, pin_wire)
 
 # the write to this address moves A at its setup limit
 LATE_ADDRESS = 8
 # EN falls at its hold limit after the write to this address, which is read back later
 ENABLE_DROP = WORDS - 1
+SLEEP_S = 10.0
+
+
+def writes(pattern):
+    """Pattern 0 writes the checkerboard over its inverse, pattern 1 the inverse over it."""
+    inverse = pattern == 1
+    return [Cycle(write=True, address=address, data=checkerboard(address, inverse),
+                  late_address=address == LATE_ADDRESS, drop_enable=address == ENABLE_DROP)
+            for address in range(WORDS)]
+
+
+def reads():
+    return [Cycle(write=False, address=address) for address in range(WORDS)]
 
 
 def cycles(pattern):
-    """Pattern 0 writes the checkerboard over its inverse, pattern 1 the inverse over it."""
-    inverse = pattern == 1
-    run = [Cycle(write=True, address=address, data=checkerboard(address, inverse),
-                 late_address=address == LATE_ADDRESS, drop_enable=address == ENABLE_DROP)
-           for address in range(WORDS)]
-    run += [Cycle(write=False, address=address) for address in range(WORDS)]
-    return run
+    return writes(pattern) + reads()
 
 
 def start_words(pattern):
     return [checkerboard(address, inverse=pattern == 0) for address in range(WORDS)]
 
 
-def circuit(run, vdd, code):
-    return "\n".join([f"vdd vdd 0 {vdd:g}", f"vddh vddh 0 {vdd + spice.vddh_offset():g}",
-                      pin_sources(run, vdd, code), macro_instance()])
+def supplies(vdd):
+    return f"vdd vdd 0 {vdd:g}\nvddh vddh 0 {vdd + spice.vddh_offset():g}"
 
 
-def periphery_levels(run, vdd, code, folder):
+def circuit(run, vdd, code, awake=True):
+    return "\n".join([supplies(vdd), pin_sources(run, vdd, code, awake), macro_instance()])
+
+
+def held_pins(state):
+    """Pin drivers held where a run left them, for the sleep."""
+    lines = []
+    for name in sorted(state):
+        if name.endswith("_drive)"):
+            pin = name[2:-len("_drive)")]
+            lines += [f"v{pin} {pin}_drive 0 {state[name]:.6g}"] + pin_wire(pin)
+    lines += [f"cq{bit} q{bit} 0 {Q_LOAD_FF}f" for bit in range(BITS)]
+    return "\n".join(lines)
+
+
+def periphery_levels(circuit_text, folder, name="periphery"):
     """Operating point of the periphery with the cells taken out.
 
     With only the cells held by .ic, the operating point of the whole macro ran for over eight
@@ -41,25 +62,61 @@ def periphery_levels(run, vdd, code, folder):
     """
     deck = "\n".join([
         "wenkeep macro periphery, operating point", spice.header(), spice.OPTIONS,
-        spice.netlist(empty_array=True), circuit(run, vdd, code), ".op", ".end", ""])
-    return spice.starting_levels(measure.operating_point(spice.run(deck, folder, "periphery")))
+        spice.netlist(empty_array=True), circuit_text, ".op", ".end", ""])
+    return spice.starting_levels(measure.operating_point(spice.run(deck, folder, name)))
 
 
-def deck(run, words, vdd, code, guess):
-    stop = len(run) * PERIOD_NS + 100
+def saved_nodes():
     saved = ["clk"] + [f"q{bit}" for bit in range(BITS)]
     saved += [f"xmacro.wwl{row}" for row in range(WORDS)] + [f"xmacro.rwl{row}" for row in range(WORDS)]
-    saved += cell_nodes()
+    return saved + cell_nodes()
+
+
+def state_nodes():
+    """Every node of every cell, and the pin drivers, which are what a later deck starts from.
+
+    The periphery is not kept, because with EN low and the clock stopped its own operating point
+    is where the writes leave it.
+    """
+    pins = [name[1:].split()[0] for name in pin_sources(writes(0), 1.0, 0).splitlines() if name.startswith("v")]
+    nodes = [cell(row, bit, node) for row in range(WORDS) for bit in range(BITS) for node in trim.CELL_NODES]
+    return nodes + [f"{pin}_drive" for pin in pins]
+
+
+def deck(title, run, vdd, code, start, awake=True, keep_state=False):
+    """An active run at the bench's options; keep_state saves what the next deck starts from."""
+    stop = len(run) * PERIOD_NS + (300 if keep_state else 100)
+    saved = saved_nodes() + (state_nodes() if keep_state else [])
     return "\n".join([
-        f"wenkeep macro, {len(run)} cycles at trim code {code}",
-        spice.header(), spice.OPTIONS, spice.netlist(), circuit(run, vdd, code),
-        array_state(words, vdd), guess,
-        ".save " + " ".join(f"v({name})" for name in saved),
-        f".tran 10n {stop:g}n", ".end", ""])
+        f"wenkeep macro, {title} at trim code {code}",
+        spice.header(), spice.OPTIONS, spice.netlist(), circuit(run, vdd, code, awake), start,
+        ".save " + " ".join(f"v({name})" for name in dict.fromkeys(saved)),
+        f".tran 1n {stop:g}n 0 {spice.MAX_STEP_NS:g}n", ".end", ""])
+
+
+def sleep_deck(vdd, state, guess):
+    """EN low and the clock stopped for SLEEP_S, from the cells where the writes left them.
+
+    Only the last stretch is saved, because the reads start from the state at its end.
+    """
+    return "\n".join([
+        f"wenkeep macro, {SLEEP_S:g} s asleep", spice.header(), spice.LEAKAGE_OPTIONS,
+        spice.netlist(), supplies(vdd), held_pins(state), macro_instance(),
+        spice.initial_conditions(cells_only(state)), guess,
+        ".save " + " ".join(f"v({name})" for name in state_nodes()),
+        f".tran 1m {SLEEP_S:g} {SLEEP_S - 0.2:g} 200m", ".end", ""])
+
+
+def cells_only(state):
+    return {name: volts for name, volts in state.items() if name.startswith("v(xmacro.xarray.")}
+
+
+def cell(row, bit, node):
+    return f"xmacro.xarray.xc{row}_{bit}{spice.array_separator()}{node}"
 
 
 def cell_nodes():
-    return [f"xmacro.xarray.xc{row}_{bit}.q" for row in range(WORDS) for bit in range(BITS)]
+    return [cell(row, bit, "q") for row in range(WORDS) for bit in range(BITS)]
 
 
 def start_errors(wave, words, vdd):
@@ -67,7 +124,7 @@ def start_errors(wave, words, vdd):
     errors = 0
     for row in range(WORDS):
         for bit in range(BITS):
-            held = wave[f"v(xmacro.xarray.xc{row}_{bit}.q)"][0] > vdd / 2
+            held = wave[f"v({cell(row, bit, 'q')})"][0] > vdd / 2
             errors += held != bool(words[row] >> bit & 1)
     return errors
 
@@ -122,33 +179,62 @@ def read_results(time, wave, run, words, vdd):
     return measure.bit_errors(expected, read, width=BITS), max(access)
 
 
-def main():
-    folder = Path(spice.environment("SIGNOFF_DIR"))
-    pattern = int(float(spice.environment("SIGNOFF_PATTERN")))
-    vdd = spice.corner_vdd()
-    found, _ = trim.search(folder)
-    code = min(found, trim.CODES[-1])
-
-    run, words = cycles(pattern), start_words(pattern)
-    if "SIGNOFF_CYCLES" in os.environ:
-        # a short run for timing the bench: the first writes and the reads of the same words
-        half = int(float(os.environ["SIGNOFF_CYCLES"])) // 2
-        run = run[:half] + run[WORDS:WORDS + half]
-    guess = periphery_levels(run, vdd, code, folder)
-    raw = spice.run(deck(run, words, vdd, code, guess), folder, "macro")
+def checked(raw, run, words, vdd):
+    """Bit errors, row-select errors and access of one active run."""
     names = ["v(clk)"] + [f"v(q{bit})" for bit in range(BITS)]
     names += [f"v(xmacro.wwl{row})" for row in range(WORDS)] + [f"v(xmacro.rwl{row})" for row in range(WORDS)]
     wave = measure.load(raw, names + [f"v({node})" for node in cell_nodes()])
     time = wave["time"] * 1e9
-    if start_errors(wave, words, vdd):
-        raise measure.MeasureError(f"{start_errors(wave, words, vdd)} cells did not start from the pattern")
-    bit_errors, access = read_results(time, wave, run, words, vdd)
     rows = row_errors(time, wave, run, vdd + spice.vddh_offset())
+    if not any(not cycle.write for cycle in run):
+        return 0, rows, None
+    bit_errors, access = read_results(time, wave, run, words, vdd)
+    return bit_errors, rows, access
+
+
+def main():
+    folder = Path(spice.environment("SIGNOFF_DIR"))
+    pattern = int(float(spice.environment("SIGNOFF_PATTERN")))
+    vdd = spice.corner_vdd()
+    found, _, _ = trim.search(folder)
+    code = min(found, trim.CODES[-1])
+    words = start_words(pattern)
+    written = [cycle.data for cycle in writes(pattern)]
+
+    if pattern == 0:
+        run = cycles(pattern)
+        guess = periphery_levels(circuit(run, vdd, code), folder)
+        raw = spice.run(deck("write and read", run, vdd, code, array_state(words, vdd, spice.array_separator()) + "\n" + guess),
+                        folder, "macro")
+        wave = measure.load(raw, [f"v({node})" for node in cell_nodes()])
+        if start_errors(wave, words, vdd):
+            raise measure.MeasureError(f"{start_errors(wave, words, vdd)} cells did not start from the pattern")
+        data_errors, rows, access = checked(raw, run, words, vdd)
+    else:
+        # writes, then a sleep with EN low and the clock stopped, then the reads
+        run = writes(pattern)
+        guess = periphery_levels(circuit(run, vdd, code), folder)
+        raw = spice.run(deck("writes", run, vdd, code, array_state(words, vdd, spice.array_separator()) + "\n" + guess,
+                             keep_state=True), folder, "writes")
+        wave = measure.load(raw, [f"v({node})" for node in cell_nodes()])
+        if start_errors(wave, words, vdd):
+            raise measure.MeasureError(f"{start_errors(wave, words, vdd)} cells did not start from the pattern")
+        _, write_rows, _ = checked(raw, run, words, vdd)
+        written_state = measure.final_state(raw)
+        held = "\n".join([supplies(vdd), held_pins(written_state), macro_instance()])
+        asleep = spice.run(sleep_deck(vdd, written_state, periphery_levels(held, folder, "asleep")),
+                           folder, "sleep")
+        start = spice.initial_conditions(cells_only(measure.final_state(asleep)))
+        waking = circuit(reads(), vdd, code, awake=False)
+        start += "\n" + periphery_levels(waking, folder, "waking")
+        raw = spice.run(deck("reads after sleep", reads(), vdd, code, start, awake=False), folder, "reads")
+        data_errors, read_rows, access = checked(raw, reads(), written, vdd)
+        rows = write_rows + read_rows
 
     print(f"trim_code = {found}")
-    print(f"data_errors = {bit_errors}")
+    print(f"data_errors = {data_errors}")
     print(f"row_select_errors = {rows}")
-    print(f"bit_errors = {bit_errors + rows}")
+    print(f"bit_errors = {data_errors + rows}")
     print(f"read_access_ns = {access:.2f}")
     return 0
 

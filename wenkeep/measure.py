@@ -29,11 +29,15 @@ def load(path, names):
     # points beyond the header count and never returns on such an ascii file
     _check_layout(blob, path)
 
-    # spicelib raises several unrelated exception types on a bad file
-    try:
-        waves = _transient_waves(RawRead(path, verbose=False).plots)
-    except Exception as error:
-        raise MeasureError(f"{path}: unreadable raw file ({error})") from None
+    # a binary file with every node of the macro holds over ten thousand traces, which spicelib
+    # reads into many gigabytes, so such a file is read directly
+    waves = _binary_waves(blob, path, names)
+    if waves is None:
+        # spicelib raises several unrelated exception types on a bad file
+        try:
+            waves = _transient_waves(RawRead(path, verbose=False).plots)
+        except Exception as error:
+            raise MeasureError(f"{path}: unreadable raw file ({error})") from None
     if waves is None:
         raise MeasureError(f"{path}: no transient plot with a time axis")
 
@@ -44,6 +48,21 @@ def load(path, names):
             raise MeasureError(f"{path}: no trace {name!r}")
         result[name] = waves[name.lower()]
     return result
+
+
+def _binary_waves(blob, path, names):
+    """The time axis and the named traces of a file holding one real binary transient, or None."""
+    count, points, width, data_start, binary = _read_header(blob, 0, path)
+    if not binary or width != 8 or len(blob) != data_start + 8 * count * points:
+        return None
+    header = blob[:data_start].decode("latin-1").splitlines()
+    listed = header[header.index("Variables:") + 1:header.index("Binary:")]
+    columns = {line.split()[1].lower(): index for index, line in enumerate(listed) if line.strip()}
+    if columns.get("time") != 0:
+        return None
+    values = np.frombuffer(blob[data_start:], dtype="<f8").reshape(points, count)
+    wanted = ["time"] + [name.lower() for name in names if name.lower() in columns]
+    return {name: values[:, columns[name]].copy() for name in wanted}
 
 
 def _transient_waves(plots):
@@ -303,3 +322,49 @@ def operating_point(path):
         raise MeasureError(f"{path}: garbled operating point")
     return {name: float(value) for name, value in zip(names, values)
             if name.startswith("v(") and "#" not in name}
+
+
+def final_state(path):
+    """Node voltages at the last point of a transient raw file, by name.
+
+    Names are lower case, in the form v(xmacro.xcontrol.clkb); the model's own inner nodes and
+    branch currents are left out, as in operating_point.
+    """
+    path = Path(path)
+    try:
+        blob = path.read_bytes()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read raw file ({error.strerror})") from None
+    _check_layout(blob, path)
+    count, points, width, data_start, binary = _read_header(blob, 0, path)
+    if not binary or width != 8:
+        raise MeasureError(f"{path}: not a real binary transient")
+    header = blob[:data_start].decode("latin-1").splitlines()
+    listed = header[header.index("Variables:") + 1:header.index("Binary:")]
+    names = [line.split()[1].lower() for line in listed if line.strip()]
+    if len(names) != count or names[0] != "time":
+        raise MeasureError(f"{path}: no time axis in the transient")
+    values = np.frombuffer(blob[data_start:data_start + 8 * count * points], dtype="<f8")
+    last = values.reshape(points, count)[-1]
+    if not np.all(np.isfinite(last)):
+        raise MeasureError(f"{path}: garbled last point")
+    return {name: float(value) for name, value in zip(names, last)
+            if name.startswith("v(") and "#" not in name}
+
+
+def settling_time(time, values, rate, window):
+    """The first instant from which a node moves by less than rate (volts a second) over window.
+
+    The window averages the solver's noise away. A node that never slows down that much gives the
+    last instant of the run.
+    """
+    time, values = _series(time, values)
+    if window <= 0:
+        raise MeasureError(f"settling window must be positive, not {window}")
+    for index, instant in enumerate(time):
+        if instant + window > time[-1]:
+            break
+        later = np.interp(instant + window, time, values)
+        if abs(later - values[index]) < rate * window:
+            return float(instant)
+    return float(time[-1])

@@ -1,21 +1,24 @@
 """Deck assembly and ngspice runs for the command benches."""
 
+import functools
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 
+LEAVES = ("wk_bitcell", "wk_row_decoder", "wk_row_driver", "wk_precharge", "wk_sense",
+          "wk_write_driver", "wk_replica", "wk_se_delay", "wk_control")
 # the levels above the leaf cells, which the configuration does not list
-LEVELS = ("wk_array", "wk_macro")
+LEVELS = ("wk_array", "wk_array_load", "wk_macro")
 
-OPTIONS = ".option klu method=gear reltol=3e-4 abstol=1e-14 rshunt=1e15"
-# At a relative tolerance of 1e-3 about one run in three stopped with a timestep too small near
-# the sense-enable edge. Such a run is repeated once at this tighter tolerance.
-TIGHT_OPTIONS = ".option klu method=gear reltol=1e-4 abstol=1e-14 rshunt=1e15"
+OPTIONS = ".option klu method=trap reltol=1e-3 abstol=1e-12 chgtol=1e-16"
+# time step cap of the active benches, for the idle stretches between edges
+MAX_STEP_NS = 100
+# leakage-speed runs (sleep, settled level): picoamperes into femtofarads over seconds
+LEAKAGE_OPTIONS = ".option klu method=gear reltol=1e-3 abstol=1e-14"
 
 
 class SimulationError(Exception):
@@ -51,27 +54,53 @@ def vddh_offset():
     return float(environment("SIGNOFF_VDDH_OFFSET"))
 
 
-def netlist(levels=LEVELS, empty_array=False):
-    """The leaf cells as signoff gives them, then the levels above from cells/.
+def defined_cells():
+    """The subcircuits that signoff gives, by name."""
+    return _subcircuits(environment("SIGNOFF_NETLIST"))
 
-    With empty_array the array keeps its ports and loses its cells, for the operating point
-    that gives the periphery its starting levels.
+
+@functools.lru_cache
+def _subcircuits(path):
+    text = Path(path).read_text(errors="replace")
+    return frozenset(match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", text))
+
+
+def extracted_array():
+    """True when signoff gives wk_array, which it does only from the drawn layout."""
+    return "wk_array" in defined_cells()
+
+
+def netlist(levels=LEVELS, empty_array=False):
+    """The cells as signoff gives them, then the rest of the leaf cells and the levels above from cells/.
+
+    A configuration that lists the drawn array (signoff/array.toml) gives only the extracted
+    array and bitcell, so the periphery comes from cells/, and the array's estimated wiring
+    stands empty. With empty_array the array keeps its ports and loses its cells, for the
+    operating point that gives the periphery its starting levels; that deck takes every cell
+    from cells/, because the extracted array cannot be replaced by name.
     """
-    text = [f".include {environment('SIGNOFF_NETLIST')}"]
-    for level in levels:
-        if level == "wk_array" and empty_array:
+    given = set() if empty_array else defined_cells()
+    text = [] if empty_array else [f".include {environment('SIGNOFF_NETLIST')}"]
+    for cell in LEAVES + tuple(levels):
+        if cell in given:
+            continue
+        if cell == "wk_array" and empty_array:
             text.append(EMPTY_ARRAY)
+        elif cell == "wk_array_load" and "wk_array" in given:
+            text.append(EMPTY_LOAD)
         else:
-            text.append(f".include {CELLS / (level + '.spice')}")
+            text.append(f".include {CELLS / (cell + '.spice')}")
     return "\n".join(text)
 
 
-def _empty_array():
-    ports = [f"{line}{index}" for line in ("wwl", "rwl", "rwlb", "wbl", "wblb", "rbl") for index in range(16)]
-    return ".subckt wk_array " + " ".join(ports) + " vdd vss\n.ends wk_array"
+def array_separator():
+    """What joins a bitcell's name to its node in the macro: xc0_0.q in the schematic, xc0_0_q extracted."""
+    return "_" if extracted_array() else "."
 
 
-EMPTY_ARRAY = _empty_array()
+ARRAY_PORTS = [f"{line}{index}" for line in ("wwl", "rwl", "rwlb", "wbl", "wblb", "rbl") for index in range(16)]
+EMPTY_ARRAY = ".subckt wk_array " + " ".join(ARRAY_PORTS) + " vdd vss\n.ends wk_array"
+EMPTY_LOAD = ".subckt wk_array_load " + " ".join(ARRAY_PORTS) + " vss\n.ends wk_array_load"
 
 
 def starting_levels(point, skip=("v(vdd)", "v(vddh)")):
@@ -88,26 +117,12 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-class TimestepTooSmall(SimulationError):
-    pass
-
-
 def run(deck, folder, name, raw=True):
     """Runs one batch deck and returns the path of its raw file.
 
     ngspice refuses .meas in batch mode with a raw file, so a deck of measures runs with raw=False
     and its results are read from the log by measures().
     """
-    try:
-        return _run(deck, folder, name, raw)
-    except TimestepTooSmall as error:
-        if OPTIONS not in deck:
-            raise
-        print(f"{error}; repeated at reltol=1e-4", file=sys.stderr)
-        return _run(deck.replace(OPTIONS, TIGHT_OPTIONS), folder, name, raw)
-
-
-def _run(deck, folder, name, raw):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -124,9 +139,13 @@ def _run(deck, folder, name, raw):
     failed = re.search(r"(?im)^(error|.*simulation aborted|.*timestep too small|.*measure.*failed)", text)
     if result.returncode != 0 or failed or (raw and not raw_path.exists()):
         reason = failed.group(0).strip() if failed else f"exit code {result.returncode}"
-        stop = TimestepTooSmall if "timestep too small" in reason.lower() else SimulationError
-        raise stop(f"ngspice failed on {deck_path}: {reason}")
+        raise SimulationError(f"ngspice failed on {deck_path}: {reason}")
     return raw_path
+
+
+def initial_conditions(state, skip=("v(vdd)", "v(vddh)")):
+    """.ic lines that start a deck where another one ended."""
+    return "\n".join(f".ic {name}={volts:.6g}" for name, volts in state.items() if name not in skip)
 
 
 def measures(folder, name):

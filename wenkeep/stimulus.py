@@ -10,6 +10,8 @@ SETUP_NS = 50.0
 HOLD_NS = 200.0
 SOURCE_OHMS = 1000
 Q_LOAD_FF = 20
+# routed wire of an input pin
+PIN_WIRE_FF = 20
 
 WORDS = 16
 BITS = 16
@@ -59,9 +61,15 @@ def pwl(levels, vdd):
     return "pwl(" + " ".join(f"{time:g}n {level * vdd:g}" for time, level in points) + ")"
 
 
-def pin_levels(cycles):
-    """Per pin, the 50% points of its edges over the run."""
-    pins = {"clk": [(0.0, 0)], "en": [(0.0, 1)], "we": [], "trim": []}
+def pin_levels(cycles, awake=True):
+    """Per pin, the 50% points of its edges over the run.
+
+    A run that starts asleep raises EN at the setup limit of its first cycle. EN stays low after
+    a cycle that drops it when no cycle follows.
+    """
+    pins = {"clk": [(0.0, 0)], "en": [(0.0, int(awake))], "we": [], "trim": []}
+    if not awake:
+        pins["en"].append((clock_rise_ns(0) - SETUP_NS, 1))
     pins.update({f"a{bit}": [] for bit in range(ADDRESS_BITS)})
     pins.update({f"d{bit}": [] for bit in range(BITS)})
     for index, cycle in enumerate(cycles):
@@ -74,7 +82,9 @@ def pin_levels(cycles):
             pins[f"d{bit}"].append((at, (cycle.data >> bit) & 1))
         pins["clk"] += [(clock_rise_ns(index), 1), (clock_fall_ns(index), 0)]
         if cycle.drop_enable:
-            pins["en"] += [(change_ns(index + 1), 0), (clock_rise_ns(index + 1) - SETUP_NS, 1)]
+            pins["en"].append((change_ns(index + 1), 0))
+            if index + 1 < len(cycles):
+                pins["en"].append((clock_rise_ns(index + 1) - SETUP_NS, 1))
     for name, levels in pins.items():
         if levels and levels[0][0] > 0:
             levels.insert(0, (0.0, levels[0][1]))
@@ -82,16 +92,25 @@ def pin_levels(cycles):
     return pins
 
 
-def pin_sources(cycles, vdd, trim_code):
-    """Voltage sources behind 1 kOhm for every input pin, and the Q loads."""
+def pin_wire(name):
+    """The source resistance and the routed wire between a pin's driver and the pin.
+
+    A pin whose only capacitance is gate capacitance behind 1 kOhm has a time constant of about
+    a picosecond, which stopped the solver with a timestep too small.
+    """
+    return [f"r{name} {name}_drive {name} {SOURCE_OHMS}", f"cw_{name} {name} 0 {PIN_WIRE_FF}f"]
+
+
+def pin_sources(cycles, vdd, trim_code, awake=True, outputs=range(BITS)):
+    """Voltage sources behind 1 kOhm for every input pin, and the loads of the Q pins given."""
     lines = []
-    for name, levels in pin_levels(cycles).items():
+    for name, levels in pin_levels(cycles, awake).items():
         lines.append(f"v{name} {name}_drive 0 {pwl(levels, vdd)}")
-        lines.append(f"r{name} {name}_drive {name} {SOURCE_OHMS}")
+        lines += pin_wire(name)
     for bit in range(TRIM_BITS):
         lines.append(f"vtrim{bit} trim{bit}_drive 0 {vdd * ((trim_code >> bit) & 1):g}")
-        lines.append(f"rtrim{bit} trim{bit}_drive trim{bit} {SOURCE_OHMS}")
-    for bit in range(BITS):
+        lines += pin_wire(f"trim{bit}")
+    for bit in outputs:
         lines.append(f"cq{bit} q{bit} 0 {Q_LOAD_FF}f")
     return "\n".join(lines)
 
@@ -103,7 +122,7 @@ def macro_instance():
     return "xmacro " + " ".join(pins) + " wk_macro"
 
 
-def cell_state(prefix, value, vdd):
+def cell_state(prefix, value, vdd, separator="."):
     """Initial conditions on every node of one bitcell holding value.
 
     The floating stack nodes start from the levels that a held cell settles to at the typical
@@ -118,12 +137,17 @@ def cell_state(prefix, value, vdd):
     # the header node follows the high side and the footer node the low side
     nodes = {high: level, low: "0", f"h{high}": level, f"f{low}": "0",
              f"f{high}": scaled(0.35), f"h{low}": scaled(0.47), "x": "0"}
-    return ".ic " + " ".join(f"v({prefix}.{node})={volts}" for node, volts in nodes.items())
+    return ".ic " + " ".join(f"v({prefix}{separator}{node})={volts}" for node, volts in nodes.items())
 
 
-def array_state(words, vdd, prefix="xmacro.xarray"):
+def cell_levels(prefix, levels):
+    """Initial conditions on every node of one bitcell, from node name to volts."""
+    return ".ic " + " ".join(f"v({prefix}.{node})={volts:.6g}" for node, volts in levels.items())
+
+
+def array_state(words, vdd, separator=".", prefix="xmacro.xarray"):
     lines = []
     for row, word in enumerate(words):
         for column in range(BITS):
-            lines.append(cell_state(f"{prefix}.xc{row}_{column}", (word >> column) & 1, vdd))
+            lines.append(cell_state(f"{prefix}.xc{row}_{column}", (word >> column) & 1, vdd, separator))
     return "\n".join(lines)

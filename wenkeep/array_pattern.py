@@ -1,0 +1,52 @@
+"""The extracted array in the whole macro: both patterns on the first, last and two middle words."""
+
+import sys
+from pathlib import Path
+
+from wenkeep import macro, measure, spice, trim
+from wenkeep.stimulus import Cycle, array_state, checkerboard
+
+ADDRESSES = (0, 7, 8, 15)
+
+
+def cycles():
+    """The checkerboard over its inverse, read back, then the inverse over it, read back."""
+    run = []
+    for inverse in (False, True):
+        run += [Cycle(write=True, address=address, data=checkerboard(address, inverse)) for address in ADDRESSES]
+        run += [Cycle(write=False, address=address) for address in ADDRESSES]
+    return run
+
+
+def main():
+    folder = Path(spice.environment("SIGNOFF_DIR"))
+    if not spice.extracted_array():
+        raise spice.SimulationError("signoff gave no extracted wk_array")
+    vdd = spice.corner_vdd()
+    found, _, _ = trim.search(folder)
+    code = min(found, trim.CODES[-1])
+    run = cycles()
+    words = [checkerboard(address, inverse=True) for address in range(macro.WORDS)]
+
+    guess = macro.periphery_levels(macro.circuit(run, vdd, code), folder)
+    start = array_state(words, vdd, spice.array_separator()) + "\n" + guess
+    raw = spice.run(macro.deck("extracted array pattern", run, vdd, code, start), folder, "pattern")
+    wave = measure.load(raw, [f"v({node})" for node in macro.cell_nodes()])
+    if macro.start_errors(wave, words, vdd):
+        raise measure.MeasureError(f"{macro.start_errors(wave, words, vdd)} cells did not start from the pattern")
+    data_errors, rows, access = macro.checked(raw, run, words, vdd)
+
+    print(f"trim_code = {found}")
+    print(f"data_errors = {data_errors}")
+    print(f"row_select_errors = {rows}")
+    print(f"bit_errors = {data_errors + rows}")
+    print(f"read_access_ns = {access:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, spice.SimulationError) as error:
+        print(f"array pattern bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -49,3 +49,11 @@ In two of the 20 mismatch samples of the slow corner, the DC sweep that finds ea
 ## Repeated runs voided by the sign-off
 
 In the CI run, three macro runs (slow_n_fast_p pattern 1, fast_n_slow_p patterns 0 and 1) and one mismatch sample of the trim bench stopped with a timestep too small at a relative tolerance of 3e-4. Each was repeated at 1e-4 and then ran through, the macro runs with 0 bit errors. The note of the repeat in the bench's log carries ngspice's message, and the sign-off voids every run whose log shows it, so those runs gave no value and the repeat only cost time (up to 40 minutes a run). The stops have to be removed at their cause, or the tolerance of the first run tightened for every run. Until then the rows stay open.
+
+## Timestep too small at the sense-enable edge: cause found
+
+The stops near the rising edge of SAE came from two tolerances, not from the circuit. The default charge tolerance of the step control (chgtol, 1e-14 C) is larger than the whole swing of a minimum-size node (1e-15 C to 6e-15 C), so steps could grow across a switching cascade, and in one stopped run a single 4.4 ns step spanned the last delay stage, SAE and both output latches. The first failed step then could not recover, because at abstol 1e-14 A the current test sits below the rounding noise that C/h adds at small steps, so every cut made convergence harder until the step fell to 1e-19 s. The active benches now run at trap, reltol 1e-3, abstol 1e-12 and chgtol 1e-16, and the shunt conductance and the repeat at a tighter tolerance are gone. Each change alone still stopped a run. doc/simulation_options.md has the comparison against a reference run.
+
+## Write bitlines at 0 V drained held ones
+
+With the first write drivers, a column's WBL sat at 0 V whenever no write was under way, so every held 1 of that column faced 0 V through its access device. At slow, 1.08 V, 0 C a held 1 fell to 0.39 V within 20 s and read back as 0. The write drivers are now NAND gates enabled by wbe, so both bitlines rest at VDD, and wbe is released only once the far end of a dummy write word line, loaded like a row, has risen past VDD - |Vtp| with margin.
