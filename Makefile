@@ -4,7 +4,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/wenkeep.toml
 ARRAY_CONFIG := signoff/array.toml
 
-.PHONY: all cells states layout check test signoff macro-typical sim clean
+.PHONY: all cells states layout check test signoff lowgmin macro-typical sim clean
 
 all: cells states layout
 
@@ -28,8 +28,8 @@ layout: build/gds/wk_array.gds
 build/gds/wk_array.gds: tools/draw_array.py cells/wk_bitcell.spice
 	$(LAYOUT_PYTHON) tools/draw_array.py
 
-# the test command of CI: unit tests, then the whole sign-off
-check: test signoff
+# the test command of CI: unit tests, the low-GMIN cross-check, then the whole sign-off
+check: test lowgmin signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -37,6 +37,12 @@ test:
 signoff: cells states layout
 	signoff run $(CONFIG)
 	signoff run $(ARRAY_CONFIG)
+
+# held levels, retention and standby with the kit's PSP rebuilt at a channel GMIN of 1e-21 S,
+# loaded alone in plain ngspice, because signoff always loads the kit's own build first
+lowgmin: cells states
+	bash tools/low_gmin_psp.sh build/lowgmin
+	$(PYTHON) -m wenkeep.lowgmin
 
 # the whole macro writing and reading both patterns at the typical corner
 macro-typical: cells states
@@ -47,6 +53,11 @@ BENCH ?= macro
 CORNER ?= typical
 sim: cells states
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+.PHONY: crossings
+crossings: cells states
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build

@@ -96,7 +96,7 @@ cq15 q15 0 20f
 
 .control
 save i(vdd) i(vddh) v(vdd) v(vddh) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-tran 10n 10u
+tran 1n 10u 0 20n
 
 * the first write and read pair settles the lines, the next four pairs are averaged
 meas tran ivdd avg i(vdd) from=2u to=10u

@@ -117,3 +117,85 @@ corner, layout and model phase and are held in the pending list.
      - ``row_select_errors``, added into ``bit_errors`` (``function_typical``). Unit tests feed the
        count synthetic word lines of an aliased row (address bit 3 lost) and of a second row moving.
        No circuit run with a faulty decoder has been made.
+
+The first cut was reviewed at the schematic level, with short runs of single cells and of the
+sense path, and the review of the revised plan at limits and mode changes added M1 to M5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - C1
+     - A held 1 facing a write bitline at 0 V fell to 0.39 V within 20 s at slow, 1.08 V, 0 C and
+       read back as 0, and no bench read held data.
+     - Blocks the specification
+     - Both write bitlines rest at VDD whenever no write is under way (write drivers as NAND gates
+       on wbe). Pattern 1 of the macro bench sleeps 10 s between its writes and its reads, and the
+       trim bench reads a held 1 where it settles.
+     - ``bit_errors`` pattern 1 at every corner, the trim bench's ``held1_settled_v``, and the
+       retention deck, whose cells sit at the same bias.
+   * - C2
+     - The replica runs ahead of a held 1, because its data device has its gate at VDD.
+     - Blocks the specification
+     - Not fixed. The trim search reads the settled held 1, so the code it picks waits for it at
+       the search condition, but the replica does not track the held level over corners.
+     - Trim bench, ``read1_margin_mv`` at every corner; a tracking replica is pending.
+   * - C3
+     - The trim never trims: the fastest code passes at every corner.
+     - Costs margin
+     - Not fixed. With the settled held 1 as the worst read, the search still stops at code 0 or 1.
+     - Trim bench, ``search_margin_code*_mv``; pending.
+   * - C4
+     - Retention failed at fast, 70 C with a held 1 facing WBL at 0 V.
+     - Blocks the retention row
+     - Both bitlines at VDD in standby, each level held 10 s.
+     - ``retention_voltage`` at slow and fast, 0 and 70 C.
+   * - C5
+     - CI took 97 minutes and runs stopped with a timestep too small near the SAE edge.
+     - Blocks the second phase
+     - The stops are removed at their cause (chgtol, abstol and the maximum step; see
+       doc/simulation_options.md). No run has a shunt or a repeat. Mismatch samples of the trim
+       bench run only the search and the trimmed reads.
+     - Every CI run at one set of options; the README records the run time.
+   * - C6
+     - Without the model's fixed 1e-15 S channel conductance a held 1 is lost at 0 C.
+     - Blocks the specification on silicon
+     - Three recorded cell attempts (doc/failures.md). The third holds a 1 through 10 s at every
+       corner with both builds but is not yet in the macro.
+     - ``make lowgmin`` in CI, outside signoff, with a pending row that starts with 'tool:'.
+   * - M1
+     - Write bitlines back at VDD while the written row's WWL is still open recharge the fresh 0.
+     - Blocks the specification
+     - wbe, which enables the write drivers, is released only once the dummy write word line of
+       the replica row, loaded with sixteen access gates and the extracted row wiring, has risen
+       past VDD - abs(VTP) with margin. EN's hold of 200 ns covers that release.
+     - The macro bench drops EN at its hold limit after the write of address 15 in both patterns
+       and checks every bit of that row (``bit_errors``).
+   * - M2
+     - A freshly written 0 reads as 1 once SAE waits for a held 1, with mismatch of the read
+       devices.
+     - Blocks the specification on silicon
+     - Not fixed. The third cell attempt budgets the gap at 104 mV against 4 sigma of 77 mV of
+       the data and RWL devices together.
+     - The read-spread bench is pending.
+   * - M3
+     - The weakest held 1 of 256 reads as 0 after sleep at 0 C.
+     - Blocks the specification
+     - Not fixed, as M2.
+     - Pending with M2.
+   * - M4
+     - A replica level made by leakage has no power-up state.
+     - Blocks the specification if built so
+     - No such replica is built.
+     - None needed while the replica's data gate is at VDD.
+   * - M5
+     - The command benches' shunt conductance drained held ones in the sleep and settled-level runs.
+     - False fail in CI
+     - No run has a shunt. The sleep and the settled-level run use gear, reltol 1e-3,
+       abstol 1e-14 and vntol 1e-3 with steps of up to 200 ms and 1 s.
+     - Every bench in CI.

@@ -16,9 +16,9 @@ LEVELS = ("wk_array", "wk_array_load", "wk_macro")
 
 OPTIONS = ".option klu method=trap reltol=1e-3 abstol=1e-12 chgtol=1e-16"
 # time step cap of the active benches, for the idle stretches between edges
-MAX_STEP_NS = 100
+MAX_STEP_NS = 20
 # leakage-speed runs (sleep, settled level): picoamperes into femtofarads over seconds
-LEAKAGE_OPTIONS = ".option klu method=gear reltol=1e-3 abstol=1e-14"
+LEAKAGE_OPTIONS = ".option klu method=gear reltol=1e-3 abstol=1e-14 vntol=1e-3"
 
 
 class SimulationError(Exception):

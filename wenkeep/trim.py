@@ -19,8 +19,9 @@ ROWS = 16
 # the word line devices count as conducting above this gate voltage
 OVERLAP_VOLTS = 0.5
 
-# the forced bitline ramps over 0.25 VDD in this time, slow against the sense inverter
-TRIP_RAMP_NS = 2000.0
+# the forced bitline ramps over 0.25 VDD between these times, while SAE is high after the read of
+# the first cycle at code 0
+TRIP_RAMP_NS = (400.0, 760.0)
 
 # a held 1 has settled once it moves by less than this over the window, or at the time limit
 SETTLED_VOLTS_PER_S = 1e-3
@@ -148,20 +149,24 @@ def transient_deck(code, temp, vdd, held):
 def trip_deck(temp, vdd, held):
     """The same netlist with the read bitlines forced, ramped for each sense inverter's own trip.
 
-    It keeps the netlist of the reads, so every device draws the same mismatch. A slow transient
-    ramp stands in for a DC sweep, whose operating point had to find every floating stack node of
-    the cells and lost its way in two mismatch samples; the transient starts from the cells' states.
+    It keeps the netlist of the reads, so every device draws the same mismatch. A transient ramp
+    stands in for a DC sweep, whose operating point had to find every floating stack node of the
+    cells and lost its way in two mismatch samples. The ramp runs while SAE is high after a read,
+    with the output latch's master closed, because a latch following a slowly ramped input flips
+    regeneratively in the middle of a long step and stopped the solver.
     """
     low, high = 0.4 * vdd, 0.65 * vdd
-    force = [f"vforce{READ_COLUMNS[0]} rbl{READ_COLUMNS[0]} 0 pwl(0 {low:.4g} {TRIP_RAMP_NS:g}n {high:.4g})"]
+    start, stop = TRIP_RAMP_NS
+    force = [f"vforce{READ_COLUMNS[0]} rbl{READ_COLUMNS[0]} 0 "
+             f"pwl(0 {low:.4g} {start:g}n {low:.4g} {stop:g}n {high:.4g})"]
     force += [f"eforce{column} rbl{column} 0 rbl{READ_COLUMNS[0]} 0 1" for column in READ_COLUMNS[1:]]
     measures = [f".meas tran trip{column} find v(rbl{column}) when v(so{column})={vdd / 2:g}"
                 for column in READ_COLUMNS]
     return "\n".join([
         "wenkeep sense path, sense inverter trip",
         spice.header(temp=temp, vdd=vdd), spice.OPTIONS, spice.netlist(levels=()),
-        supplies(vdd), pin_sources(CYCLES[:1], vdd, 0, outputs=READ_COLUMNS), sense_path(), *force, initial_state(vdd, held),
-        f".tran 1n {TRIP_RAMP_NS:g}n 0 {spice.MAX_STEP_NS:g}n", *measures, ".end", ""])
+        supplies(vdd), pin_sources(CYCLES[:1], vdd, 0, outputs=READ_COLUMNS), sense_path(), *force,
+        initial_state(vdd, held), f".tran 1n {stop:g}n 0 {spice.MAX_STEP_NS:g}n", *measures, ".end", ""])
 
 
 def trips(folder, temp, vdd, held):

@@ -24,7 +24,9 @@ The bitcell is the 13-transistor dynamic-leakage-suppression (DLS) cell of "A 65
                                      D[15:0] | Q[15:0]
 ```
 
-One row holds one word, so there is no column multiplexer. A read lowers RWLB and then raises RWL of the addressed row, every cell that holds 1 discharges its read bitline, and a skewed inverter senses it. The replica column fires on every read through its own row driver, and its detector, a column sense cell with its latch left open, starts the trimmed delay that raises SAE. Each output latch captures on the rising edge of SAE, RWL closes once SAE has risen, and the precharge turns on again only after CLK has fallen and the replica RWL is low. A write pulls the addressed WWL to 0 V while static write drivers hold WBL = D and WBLB = not D, and WWL closes from the level-shifted global write enable.
+One row holds one word, so there is no column multiplexer. A read lowers RWLB and then raises RWL of the addressed row, every cell that holds 1 discharges its read bitline, and a skewed inverter senses it. The replica column fires on every read through its own row driver, and its detector, a column sense cell with its latch left open, starts the trimmed delay that raises SAE. Each output latch captures on the rising edge of SAE, RWL closes once SAE has risen, and the precharge turns on again only after CLK has fallen and the replica RWL is low.
+
+A write pulls the addressed WWL to 0 V while the write drivers hold WBL = D and WBLB = not D. The drivers are NAND gates enabled by wbe, so both write bitlines rest at VDD whenever no write is under way, and a held 1 never faces 0 V through its access device. wbe rises with the write strobe, before any WWL opens, and falls only once the dummy write word line of the replica row, loaded like a row, has risen past VDD - abs(VTP) with margin, so a bitline never returns to VDD under a WWL that is still open.
 
 ## Pins
 
@@ -41,7 +43,7 @@ One row holds one word, so there is no column multiplexer. A read lowers RWLB an
 | VDDH | supply | VDD + 0.3 V. It rises before VDD and falls after it |
 | VSS | supply | Ground |
 
-Inputs are not registered. EN, WE, A and D must be stable from 50 ns before CLK rises until 200 ns after it falls. EN needs the same hold as D, because gated D falls to 0 as soon as EN falls, while WWL closes only after the control logic, a level shifter and the row driver have switched.
+Inputs are not registered. EN, WE, A and D must be stable from 50 ns before CLK rises until 200 ns after it falls. EN and D need that hold, because the write drivers keep driving until the dummy write word line has closed, which happens only after the control logic, a level shifter and the row driver have switched. With EN low every other input, TRIM included, is gated at its first stage, so the host may let those pins glitch or float while it sleeps.
 
 ## Results
 

@@ -52,8 +52,22 @@ In the CI run, three macro runs (slow_n_fast_p pattern 1, fast_n_slow_p patterns
 
 ## Timestep too small at the sense-enable edge: cause found
 
-The stops near the rising edge of SAE came from two tolerances, not from the circuit. The default charge tolerance of the step control (chgtol, 1e-14 C) is larger than the whole swing of a minimum-size node (1e-15 C to 6e-15 C), so steps could grow across a switching cascade, and in one stopped run a single 4.4 ns step spanned the last delay stage, SAE and both output latches. The first failed step then could not recover, because at abstol 1e-14 A the current test sits below the rounding noise that C/h adds at small steps, so every cut made convergence harder until the step fell to 1e-19 s. The active benches now run at trap, reltol 1e-3, abstol 1e-12 and chgtol 1e-16, and the shunt conductance and the repeat at a tighter tolerance are gone. Each change alone still stopped a run. doc/simulation_options.md has the comparison against a reference run.
+The stops near the rising edge of SAE came from two tolerances, not from the circuit. The default charge tolerance of the step control (chgtol, 1e-14 C) is larger than the whole swing of a minimum-size node (1e-15 C to 6e-15 C), so steps could grow across a switching cascade, and in one stopped run a single 4.4 ns step spanned the last delay stage, SAE and both output latches. The first failed step then could not recover, because at abstol 1e-14 A the current test sits below the rounding noise that C/h adds at small steps, so every cut made convergence harder until the step fell to 1e-19 s. A slow ramp that ends in a latch flip also let the steps double to 91 ns across the flip, in the trip ramp of the trim bench. The active benches now run at trap, reltol 1e-3, abstol 1e-12 and chgtol 1e-16 with a maximum step of 20 ns, and the shunt conductance and the repeat at a tighter tolerance are gone. Each change alone still stopped a run. doc/simulation_options.md has the comparison against a reference run.
 
 ## Write bitlines at 0 V drained held ones
 
 With the first write drivers, a column's WBL sat at 0 V whenever no write was under way, so every held 1 of that column faced 0 V through its access device. At slow, 1.08 V, 0 C a held 1 fell to 0.39 V within 20 s and read back as 0. The write drivers are now NAND gates enabled by wbe, so both bitlines rest at VDD, and wbe is released only once the far end of a dummy write word line, loaded like a row, has risen past VDD - |Vtp| with margin.
+
+## A held 1 lost without the model's channel conductance, three cell attempts
+
+With a build of the kit's PSP whose fixed channel conductance is 1e-21 S instead of 1e-15 S, loaded alone, the first-cut cell loses a held 1 into the both-low state within about a minute at typical, slow and slow_n_fast_p, 0 C (design review, C6). The held node is drained by its two n+ diffusions, the header's source and the pull-down nMOS's drain (about 40 aA each at 0.7 V), and fed by the p+ diffusions of the access and DLS pMOS in the VDD well (about 4 aA per um of width at 0.37 V of reverse bias). The header's channel carries under 2 aA at zero gate drive. The n+ side is already at minimum width, so the levers are more p+ width on the held node and a long pull-down nMOS. Three attempts were simulated on one schematic cell with both builds (standby bias with both bitlines at VDD, gear, reltol 1e-3). Levels are at slow, fast_n_slow_p and slow_n_fast_p, 0 C, and the gap is the low-GMIN level after 10,000 s minus a fresh 0 one microsecond after a 300 ns write.
+
+| Attempt | Sizes (W/L um) | Sum of W*L | Low-GMIN at 10 s (V) | Low-GMIN at 10,000 s (V) | Fresh 0 (V) | Gap (mV) | Highest held 0 |
+|---|---|---|---|---|---|---|---|
+| 1 | DLS pMOS 10/0.4, access 3/0.4, header 0.3/0.45, footer 2/0.4, data 0.3/0.6 | 13.0 um2 | 1.054 / 1.055 / 1.056 | 0.743 / 0.712 / 0.772 | 0.711 / 0.697 / 0.640 | 32 / 15 / 132 | 89 mV |
+| 2 | as 1, access 10/0.4 | 18.6 um2 | 1.058 / 1.057 / 1.060 | 0.806 / 0.800 / 0.889 | 0.770 / 0.761 / 0.700 | 36 / 39 / 189 | 104 mV |
+| 3 | as 2, header and DLS nMOS 0.3/2, footer 4/0.4, data 3/3 | 30.9 um2 | 1.066 / 1.067 / 1.068 | 0.813 / 0.829 / 0.901 | 0.709 / 0.687 / 0.639 | 104 / 142 / 262 | 21 mV |
+
+The first cut's sum of W*L is 3.25 um2. Attempt 1 ends at the level of a fresh 0, below four sigma of the data device (66 mV). In attempt 2 the rising WWL lifts a fresh 0 by 0.13 V through the wide access device's overlap, and the held 0 reaches 104 mV with the kit's build. Attempt 3 puts gate capacitance on the held node that does not leak (a 3/3 um data device and long header and pull-down devices), which cuts the lift to about 0.05 V and the data device's sigma of VT to 2.3 mV. Its held 1 stays at 1.021 V or more after 10 s at every corner with both builds, and a 500 ns write through minimum inverters still flips it at slow_n_fast_p and fast_n_slow_p, 1.08 V, 0 C.
+
+Attempt 3 is not yet in the macro. It carries 128 um2 of access gate on each WWL (3.8 um2 in the first cut), which closes 73 ns after its input edge through a minimum inverter, 16 access drains of 10 um on each bitline, and a read stack whose current at Q = 0.75 V is a fifth of that at Q = VDD at fast_n_slow_p, 0 C (4.7 times less, where the read asks for ten times and the first cut gives 7.1). The row drivers, write drivers, replica, array layout and every bench have to follow it. Until then the macro runs the first-cut cell, and the low-GMIN cross-check prints how that cell fails.
