@@ -1,6 +1,5 @@
 """The extracted array in the whole macro: both patterns on the first, last and two middle words."""
 
-import sys
 from pathlib import Path
 
 from wenkeep import macro, measure, spice, trim
@@ -36,17 +35,9 @@ def main():
         raise measure.MeasureError(f"{macro.start_errors(wave, words, vdd)} cells did not start from the pattern")
     data_errors, rows, access = macro.checked(raw, run, words, vdd)
 
-    print(f"trim_code = {found}")
-    print(f"data_errors = {data_errors}")
-    print(f"row_select_errors = {rows}")
-    print(f"bit_errors = {data_errors + rows}")
-    print(f"read_access_ns = {access:.2f}")
+    macro.report(found, data_errors, rows, access)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (measure.MeasureError, spice.SimulationError) as error:
-        print(f"array pattern bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench(main, "array pattern")

@@ -1,7 +1,5 @@
 """Whole-macro pattern run: trim search on the sense path, then 16 writes and 16 reads."""
 
-import os
-import sys
 from pathlib import Path
 
 from wenkeep import measure, spice, trim
@@ -231,17 +229,17 @@ def main():
         data_errors, read_rows, access = checked(raw, reads(), written, vdd)
         rows = write_rows + read_rows
 
-    print(f"trim_code = {found}")
+    report(found, data_errors, rows, access)
+    return 0
+
+
+def report(code, data_errors, rows, access):
+    print(f"trim_code = {code}")
     print(f"data_errors = {data_errors}")
     print(f"row_select_errors = {rows}")
     print(f"bit_errors = {data_errors + rows}")
     print(f"read_access_ns = {access:.2f}")
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (measure.MeasureError, spice.SimulationError) as error:
-        print(f"macro bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench(main, "macro")

@@ -55,14 +55,19 @@ def _binary_waves(blob, path, names):
     count, points, width, data_start, binary = _read_header(blob, 0, path)
     if not binary or width != 8 or len(blob) != data_start + 8 * count * points:
         return None
-    header = blob[:data_start].decode("latin-1").splitlines()
-    listed = header[header.index("Variables:") + 1:header.index("Binary:")]
-    columns = {line.split()[1].lower(): index for index, line in enumerate(listed) if line.strip()}
+    columns = {name: index for index, name in enumerate(_variable_names(blob, data_start))}
     if columns.get("time") != 0:
         return None
     values = np.frombuffer(blob[data_start:], dtype="<f8").reshape(points, count)
     wanted = ["time"] + [name.lower() for name in names if name.lower() in columns]
     return {name: values[:, columns[name]].copy() for name in wanted}
+
+
+def _variable_names(blob, data_start):
+    """The lower-case variable names of a binary raw file's first plot, in column order."""
+    header = blob[:data_start].decode("latin-1").splitlines()
+    listed = header[header.index("Variables:") + 1:header.index("Binary:")]
+    return [line.split()[1].lower() for line in listed if line.strip()]
 
 
 def _transient_waves(plots):
@@ -314,9 +319,7 @@ def operating_point(path):
     count, points, width, data_start, binary = _read_header(blob, 0, path)
     if not binary or points != 1 or width != 8:
         raise MeasureError(f"{path}: not a real binary operating point")
-    header = blob[:data_start].decode("latin-1").splitlines()
-    listed = header[header.index("Variables:") + 1:header.index("Binary:")]
-    names = [line.split()[1].lower() for line in listed if line.strip()]
+    names = _variable_names(blob, data_start)
     values = np.frombuffer(blob[data_start:data_start + 8 * count], dtype="<f8")
     if len(names) != count or not np.all(np.isfinite(values)):
         raise MeasureError(f"{path}: garbled operating point")
@@ -339,9 +342,7 @@ def final_state(path):
     count, points, width, data_start, binary = _read_header(blob, 0, path)
     if not binary or width != 8:
         raise MeasureError(f"{path}: not a real binary transient")
-    header = blob[:data_start].decode("latin-1").splitlines()
-    listed = header[header.index("Variables:") + 1:header.index("Binary:")]
-    names = [line.split()[1].lower() for line in listed if line.strip()]
+    names = _variable_names(blob, data_start)
     if len(names) != count or names[0] != "time":
         raise MeasureError(f"{path}: no time axis in the transient")
     values = np.frombuffer(blob[data_start:data_start + 8 * count * points], dtype="<f8")

@@ -4,6 +4,7 @@ import functools
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -153,3 +154,13 @@ def measures(folder, name):
     text = (Path(folder) / f"{name}.log").read_text(errors="replace")
     return {match[1].lower(): float(match[2])
             for match in re.finditer(r"(?m)^(\w+)\s+=\s+([-+0-9.eE]+)", text)}
+
+
+def bench(main, name):
+    """Runs a command bench's main and exits non-zero, with the reason, when a run or measure failed."""
+    from wenkeep.measure import MeasureError
+    try:
+        sys.exit(main())
+    except (MeasureError, SimulationError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

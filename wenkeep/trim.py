@@ -1,7 +1,6 @@
 """Sense-enable trim: the search at 27 C and 1.2 V and the read margin at the corner."""
 
 import os
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -270,8 +269,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (measure.MeasureError, spice.SimulationError) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench(main, "trim")
