@@ -34,9 +34,14 @@ check: test lowgmin signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run side by side. The array's runs are niced, so they take the cores that
+# the macro's configuration leaves idle towards its end instead of slowing its long runs. The
+# array's log is printed once both are done.
 signoff: cells states layout
-	signoff run $(CONFIG)
-	signoff run $(ARRAY_CONFIG)
+	nice -n 19 signoff run $(ARRAY_CONFIG) > build/signoff-array.log 2>&1 & array=$$!; \
+	signoff run $(CONFIG); models=$$?; \
+	wait $$array; arrays=$$?; cat build/signoff-array.log; \
+	test $$models -eq 0 && test $$arrays -eq 0
 
 # held levels, retention and standby with the kit's PSP rebuilt at a channel GMIN of 1e-21 S,
 # loaded alone in plain ngspice, because signoff always loads the kit's own build first

@@ -47,27 +47,50 @@ Inputs are not registered. EN, WE, A and D must be stable from 50 ns before CLK 
 
 ## Results
 
-Every figure is from a schematic simulation in ngspice with the kit's PSP models, the listed cells and estimated wire loads, run by `signoff sim` or `signoff run` on signoff/wenkeep.toml. None comes from an extracted layout or from the model, neither of which exists yet. Rows of the specification that are not met or not built stand in signoff/pending, which CI prints.
-
-The figures below come from one `signoff run` of the CI command in a clean clone (the run recorded under Run time), on the schematic. Each row names its bench.
+Every figure below comes from the recorded CI run of commit 2a1cd63 (`bash .ci/run` in a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores), and the extracted-array row from `signoff run signoff/array.toml` of the same commit in a second clean clone, since make stopped before it in the first. The wenkeep rows are schematic simulations in ngspice with the kit's PSP models, the listed cells and the array's extracted wiring as capacitors. The extracted-array row is a simulation of the array extracted from its layout. No figure comes from a model, which does not exist yet.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
-| Function, checkerboard and inverse at 1 MHz | 0 bits | 0 bits, both patterns | typical | macro |
-| Bit errors after trim, every corner | 0 bits | 0 bits at typical, slow, fast and slow_n_fast_p, both patterns; at slow_n_fast_p pattern 1 and fast_n_slow_p the runs stopped with a timestep too small and were void, although their repeats at a tighter tolerance gave 0 bits | each corner | macro |
-| Read access, clock to Q after trim | 400 ns (stretch 150 ns) | 53.6 ns | slow, 1.08 V, 0 C | macro |
-| Read access, other corners | | 28.4 ns typical, 19.5 ns fast, 37.2 ns slow_n_fast_p, 39.5 ns fast_n_slow_p (the last from the void repeats) | | macro |
-| Read-bitline margin at SAE after trim | 100 mV | 509 mV typical, 471 mV slow, 513 mV fast, 482 mV slow_n_fast_p, 404 mV fast_n_slow_p | each corner | trim |
-| Margin at the untrimmed code 3 | | 462, 443, 448, 480 and 300 mV, in the same order | each corner | trim |
-| Trim code found at 27 C and 1.2 V | 0 to 7 | 1 at every corner | each corner | trim |
-| Margin of 20 mismatch samples, trimmed at 27 C and 1.2 V, held at 1.08 V and 0 C | 100 mV | 421 mV worst of 17 samples; 3 gave no value (two trip sweeps lost their operating point, and one run was repeated at a tighter tolerance and voided) | slow | trim |
-| Standby current, VDD plus VDDH | 2 nA (stretch 0.5 nA) | 0.026 nA | typical | standby |
-| Standby current, VDD plus VDDH | 150 nA | 3.46 nA | fast, 1.32 V, 70 C | standby |
-| Average power, write and read alternating at 1 MHz | 10 uW | void in this run (the deck stopped at 5.3 us); 1.57 uW in an earlier run of the deck, on the cells before the change noted in doc/failures.md | typical | power |
-| Worst retention voltage of 200 mismatch cells | 0.6 V | 0.40 V slow 0 C, 0.60 V slow 70 C, 0.50 V fast 0 C; fast 70 C failed at every level from 0.6 V down | slow and fast, 0 and 70 C | retention |
+| Function, checkerboard and inverse at 1 MHz, pattern 1 after a 10 s sleep | 0 bits | 0 bits, both patterns | typical | macro |
+| Bit errors after trim | 0 bits | 0 bits at all five corners, both patterns | each corner | macro |
+| Read access, clock to Q after trim | 400 ns (stretch 150 ns) | 62.7 ns | slow, 1.08 V, 0 C | macro |
+| Read access, other corners | | 28.4 ns typical, 19.5 ns fast, 44.4 ns slow_n_fast_p, 39.6 ns fast_n_slow_p | | macro |
+| Read-bitline margin at SAE after trim | 100 mV | 475.5 mV typical, 362.2 mV slow, 497.9 mV fast, 416.1 mV slow_n_fast_p, 323.2 mV fast_n_slow_p | each corner | trim |
+| Trim code found at 27 C and 1.2 V | 0 to 7 | 1 typical, 2 slow, 1 fast, 2 slow_n_fast_p, 1 fast_n_slow_p | each corner | trim |
+| Margin of 20 mismatch samples of the slow die, trimmed at 27 C and 1.2 V, held at 1.08 V and 0 C | 100 mV | 184.2 mV worst of 19 samples (codes 2 to 4); sample 20 void, its trip outside the ramp | slow | trim |
+| Standby current, VDD plus VDDH | 2 nA (stretch 0.5 nA) | 0.025 nA | typical | standby |
+| Standby current, VDD plus VDDH | 150 nA | 3.35 nA | fast, 1.32 V, 70 C | standby |
+| Average power, write and read alternating at 1 MHz | 10 uW | 1.84 uW, no read error | typical | power |
+| Worst retention voltage of 200 mismatch cells, each level held 10 s | 0.6 V | 0.25 V slow 0 C, 0.60 V slow 70 C, 0.45 V fast 0 C, 0.60 V fast 70 C | slow and fast, 0 and 70 C | retention |
+| Minimum VDDH boost keeping both values 10 s (project row) | 0.25 V | 0 V, the bottom of the sweep | fast, 1.32 V, 70 C | boost |
+| Power-up with VDDH first: open WWL, disturbed bitlines, errors of the first write and read (project rows) | 0 | 0, 0 and 0 at typical and slow_n_fast_p | typical, slow_n_fast_p | powerup |
+| Host sleep: errors after glitching and floating pins, and floating current (project rows) | 0 bits, 2 nA typical, 150 nA fast | 0 bits at both; 0.025 nA typical, 3.34 nA fast | typical, fast | host_sleep |
+| Extracted array, both patterns on addresses 0, 7, 8 and 15 | 0 bits | 0 bits at typical, slow, fast and slow_n_fast_p (read access 73.0 ns at slow); unmet at fast_n_slow_p, where every read returned ones because the writes of 0 did not flip the extracted cell | each corner | array_pattern |
 | Model read access against the transistors | 15 % | not built | every corner | model |
 
-The trim bench also prints the sense trip (50.1 % of VDD at fast_n_slow_p to 54.9 % at slow_n_fast_p), the trim step (9.9 ns at slow, 5.6 ns at typical, 4.2 ns at fast), the overlap of RWL and RWLB above 0.5 V (0 ns at every corner) and the sag of a read-0 bitline at SAE for a cell written one cycle earlier (135 mV at fast_n_slow_p, 41 mV at slow). The sense trip is taken from a DC sweep of each read column's own sense inverter, in the same netlist as the transient. The retention bench steps VDD and VDDH down from 0.6 V in 50 mV steps to 0.15 V and holds each step for 1 s, so its figure is the lowest step that every cell survived, and 1.32 V means that no step passed. Area per bit is reported once the array is drawn.
+The trim bench also prints, per corner, the level where a held 1 settles in standby (0.848 V typical, 0.823 V slow, 1.224 V fast, 0.821 V slow_n_fast_p and 0.819 V fast_n_slow_p, each within about 7 s), the margin at the untrimmed code 3 (426.0, 350.7, 428.6, 414.8 and 214.9 mV), the sense trip (54.6 % to 62.6 % of VDD), the trim step (4.2 ns fast to 9.9 ns slow), the overlap of RWL and RWLB above 0.5 V (0 ns at every corner) and the sag of a read-0 bitline at SAE for a cell written one cycle earlier (148.3 mV at fast_n_slow_p, 90.2 mV or less elsewhere). With VDDH late, the power-up bench found all 16 WWL open and all 16 write bitlines pulled low until VDDH passed about 0.75 V, and the first write and read after power-up were still right. The macro bench checks before each run that every cell starts from the intended word, and pattern 1 reads the 16 words after 10 s with EN low and the clock stopped, starting from the state at the end of the writes.
+
+The array is drawn by tools/draw_array.py: a cell of 10.16 um by 7.44 um, an array of 163.96 um by 119.88 um, so 76.8 um2 a bit (2.5 times the plan's 30 um2, mostly the two separate footer wells of each cell). DRC finds no error, LVS matches, and the planted layout fault (the read port's gates on each other's word line) is caught by LVS. Its extracted wiring is 27.9 fF a WWL, 20.0 fF a RWL, 24.6 fF a RWLB, 17.6 fF a WBL, 16.7 fF a WBLB and 14.2 fF a RBL. doc/array_layout.png shows it.
+
+The shortest benches were also run once, outside CI, where the specification's ranges cross (slow at 0 C and fast at 70 C, each at 1.08 V and 1.32 V) by `make crossings`. Every row that applies there held, and doc/crossings.md records the figures.
+
+Rows of the specification that are not met or not built stand in signoff/pending, which CI prints.
+
+## Low-GMIN cross-check
+
+The kit's PSP puts a fixed 1e-15 S across every channel, which props a held 1 up at 0 C. `make lowgmin` rebuilds the kit's PSP Verilog-A with that conductance at 1e-21 S (tools/low_gmin_psp.sh, openvaf) and runs one cell's held levels, the retention deck and the standby deck with that build loaded alone in plain ngspice (wenkeep/lowgmin.py). It runs outside signoff, because signoff loads the kit's build first and ngspice keeps the first module of a name, so its row in signoff/pending starts with 'tool:'. A one-device check first confirms that the low-GMIN build is the one loaded (1.2e-6 fA through an off device, where the kit's build gives 1.2 fA).
+
+Figures of the recorded CI run, schematic, first-cut cell, both write bitlines at VDD. A held level is where the cell first moves by less than 1 mV in a second, or its level after 100 s.
+
+| Corner | Held 1 at 0 C | Held 1 at 70 C | Held 0, worst |
+|---|---|---|---|
+| typical | lost (0.00 V after 52 s) | 0.940 V | 0.6 mV |
+| slow | lost (0.01 V after 71 s) | 0.863 V | 4.2 mV |
+| fast | 0.547 V | 1.218 V | 0.5 mV |
+| slow_n_fast_p | lost (0.00 V after 48 s) | 0.960 V | 2.9 mV |
+| fast_n_slow_p | 0.399 V | 0.773 V | 0.5 mV |
+
+With the low-GMIN build the retention deck gives 0.45 V at slow, 0 C, 0.50 V at slow, 70 C, 0.30 V at fast, 0 C and 0.45 V at fast, 70 C (no mismatch), and the standby current is 0.024 nA at typical and 3.35 nA at fast, 1.32 V, 70 C. The held 1 of the first-cut cell is therefore lost within about a minute at 0 C at three corners without the model's conductance, and at the other two it settles below the 0.6 V to 0.7 V of a freshly written 0. The third cell attempt of doc/failures.md holds a 1 above 1.02 V through 10 s at every corner with both builds, and is the cell that the macro has to move to.
 
 ## Usage
 
@@ -105,16 +128,19 @@ The project needs the `signoff` command on the PATH. It is the project's sign-of
 
 ## Run time
 
-A 4-cycle run of the whole macro (two writes and two reads at the typical corner) took 231 s of elapsed time for parsing, the operating point and the transient, with two other simulations on the machine. Its trim search took 94 s more and the operating point of the periphery 9 s. The macro bench is therefore allowed 100 minutes.
+The recorded CI run of commit 2a1cd63 (`bash .ci/run` in a clean clone, empty HOME, 8 cores) took 100.5 minutes up to the end of `signoff run signoff/wenkeep.toml`, which ended SIGNOFF FAIL, because the void mismatch sample was not yet on the pending list, so make stopped before the array's configuration. The array's configuration of the same commit was run on its own in a second clean clone, side by side with the end of the first. Core-minutes are the elapsed times of the runs added up (every run is one ngspice thread); the first 30 minutes of the run shared the machine with two other simulations, so the figures are upper bounds.
 
-The recorded CI run, `bash .ci/run` in a clean clone with an empty HOME on 8 cores, took 97 minutes (19:53 to 21:30), well over the 30-minute aim and the 45 minutes of the plan. Three macro runs and one trim run stopped with a timestep too small and were repeated at a tighter tolerance, which took up to 40 minutes each and which the sign-off then voided. The elapsed time of each run, added up per bench (runs went side by side, so these are upper bounds of core-minutes):
-
-| Bench | Runs | Minutes, added up | Longest run |
+| Bench | Runs | Core-minutes | Longest run (minutes) |
 |---|---|---|---|
-| macro | 10 | 459 | 70 min |
-| trim | 25 | 154 | 12 min |
-| standby | 2 | 3 | 2 min |
-| power | 1 | 5 | 5 min |
-| retention | 40 | 6 | 0.4 min |
+| macro | 10 | 408.9 | 46.3 |
+| trim | 25 | 124.0 | 9.1 |
+| host_sleep | 2 | 57.9 | 29.8 |
+| powerup | 2 | 19.9 | 11.1 |
+| retention | 40 | 17.9 | 1.3 |
+| power | 1 | 11.5 | 11.5 |
+| standby | 2 | 1.8 | 0.9 |
+| boost | 1 | 0.1 | 0.1 |
+| array_pattern | 5 | 120.3 | 28.5 |
+| low-GMIN cross-check | 18 | about 4 | under 1 |
 
-That run ended SIGNOFF FAIL, because four rows that missed (bit_errors, trim_mismatch, retention_voltage and active_power) were not yet on the pending list. They are listed now with their reasons. No other file that the run reads has changed since, so a repeat of the run is expected to end SIGNOFF OPEN, but that repeat has not been made. The fault check passed: the planted slip in the row-driver level shifter raised the standby current past its limit.
+The sum, about 766 core-minutes, is more than three times the budget of 220 core-minutes, and every macro and host-sleep run is longer than the 20 minutes allowed to one run. The whole macro costs about 75 s of one core for each 1 us cycle at the options of doc/simulation_options.md, so the 10 pattern runs of 32 cycles alone need about 400 core-minutes. Since this run, make check starts both configurations together, the array's niced so that it fills the cores that the other leaves idle, which is expected to bring the wall time near 100 minutes on 8 cores. A machine with 2 cores cannot run this CI within its 120 minutes. The row ci_budget in signoff/pending stays open until the macro runs are cheaper.

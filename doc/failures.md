@@ -71,3 +71,15 @@ With a build of the kit's PSP whose fixed channel conductance is 1e-21 S instead
 The first cut's sum of W*L is 3.25 um2. Attempt 1 ends at the level of a fresh 0, below four sigma of the data device (66 mV). In attempt 2 the rising WWL lifts a fresh 0 by 0.13 V through the wide access device's overlap, and the held 0 reaches 104 mV with the kit's build. Attempt 3 puts gate capacitance on the held node that does not leak (a 3/3 um data device and long header and pull-down devices), which cuts the lift to about 0.05 V and the data device's sigma of VT to 2.3 mV. Its held 1 stays at 1.021 V or more after 10 s at every corner with both builds, and a 500 ns write through minimum inverters still flips it at slow_n_fast_p and fast_n_slow_p, 1.08 V, 0 C.
 
 Attempt 3 is not yet in the macro. It carries 128 um2 of access gate on each WWL (3.8 um2 in the first cut), which closes 73 ns after its input edge through a minimum inverter, 16 access drains of 10 um on each bitline, and a read stack whose current at Q = 0.75 V is a fifth of that at Q = VDD at fast_n_slow_p, 0 C (4.7 times less, where the read asks for ten times and the first cut gives 7.1). The row drivers, write drivers, replica, array layout and every bench have to follow it. Until then the macro runs the first-cut cell, and the low-GMIN cross-check prints how that cell fails.
+
+## Power-up from a settled start stopped the solver
+
+The power-up bench first started from the operating point with every supply at 0 V. At slow_n_fast_p it stopped with a timestep too small on the EN pin as VDD passed 0.85 V, where every node of the macro leaves 0 V at once from a state that no device holds. The bench now starts with `uic`, every node at 0 V as on a real power-up, and its supplies rise as staircases of 10 ns points, and it runs through at typical and slow_n_fast_p.
+
+## Trip ramp too narrow for one mismatch sample
+
+In the recorded CI run, mismatch sample 20 of the slow die gave no trim figure. The sense inverter of its column 0 trips above 0.65 VDD at 1.08 V, 0 C (its output had fallen only to 0.61 V when the forced read bitline reached 0.70 V at the end of the ramp), so the trip measure found no crossing and the run was void. The other 19 samples and the five corners trip inside the ramp. Not fixed yet: the ramp has to cover a wider range, and to stay slow against the sense inverter it needs a longer high phase of CLK, during which the output latch stays closed.
+
+## Extracted cell not written 0 at fast_n_slow_p
+
+In the extracted-array pattern at fast_n_slow_p, no trim code passed the search at 27 C and 1.2 V, and every one of the 16 reads returned all ones. In the search's read of a cell just written 0, the read bitline fell from 1.2 V to 0.04 V within 60 ns, as for a held 1, so the write of 0 had not flipped the extracted cell. The schematic cell writes and reads correctly at the same corner in every macro run. The corner pairs slow pMOS access devices, which pass a weak 0, with fast DLS devices, and the extracted cell adds about 3 fF of wiring on each storage node and has smaller shared p+ drains than the schematic assumes. Not fixed yet: the write at fast_n_slow_p has to be checked on the extracted cell alone, and the access devices or the write time sized for it.
