@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from wenkeep import macro, measure, spice, trim
+from wenkeep import macro, spice, trim
 from wenkeep.stimulus import Cycle, array_state, checkerboard
 
 ADDRESSES = (0, 7, 8, 15)
@@ -30,9 +30,7 @@ def main():
     guess = macro.periphery_levels(macro.circuit(run, vdd, code), folder)
     start = array_state(words, vdd, spice.array_separator()) + "\n" + guess
     raw = spice.run(macro.deck("extracted array pattern", run, vdd, code, start), folder, "pattern")
-    wave = measure.load(raw, [f"v({node})" for node in macro.cell_nodes()])
-    if macro.start_errors(wave, words, vdd):
-        raise measure.MeasureError(f"{macro.start_errors(wave, words, vdd)} cells did not start from the pattern")
+    macro.check_start(raw, words, vdd)
     data_errors, rows, access = macro.checked(raw, run, words, vdd)
 
     macro.report(found, data_errors, rows, access)

@@ -196,10 +196,7 @@ def sleep_and_read(folder, vdd, code):
     periphery = periphery_point(vdd, folder)
     start = "\n".join([array_state(words, vdd), spice.starting_levels(periphery)])
     glitched = spice.run(glitch_deck(vdd, start, circuit_nodes(periphery)), folder, "glitch")
-    cells = measure.load(glitched, [f"v({node})" for node in macro.cell_nodes()])
-    wrong_start = macro.start_errors(cells, words, vdd)
-    if wrong_start:
-        raise measure.MeasureError(f"{wrong_start} cells did not start from the pattern")
+    macro.check_start(glitched, words, vdd)
     lines = word_lines(glitched)
     stray = moved_lines(lines["time"] * 1e9, lines, 0.0, GLITCH_RUN_NS, vddh)
 

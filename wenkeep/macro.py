@@ -3,8 +3,9 @@
 from pathlib import Path
 
 from wenkeep import measure, spice, trim
-from wenkeep.stimulus import (BITS, Q_LOAD_FF, WORDS, Cycle, PERIOD_NS, array_state, change_ns,
-                              checkerboard, clock_rise_ns, macro_instance, pin_sources, pin_wire)
+from wenkeep.stimulus import (BITS, Q_LOAD_FF, TRIM_BITS, WORDS, Cycle, PERIOD_NS, array_state,
+                              change_ns, checkerboard, clock_rise_ns, macro_instance, pin_levels,
+                              pin_sources, pin_wire)
 
 # the write to this address moves A at its setup limit
 LATE_ADDRESS = 8
@@ -76,7 +77,7 @@ def state_nodes():
     The periphery is not kept, because with EN low and the clock stopped its own operating point
     is where the writes leave it.
     """
-    pins = [name[1:].split()[0] for name in pin_sources(writes(0), 1.0, 0).splitlines() if name.startswith("v")]
+    pins = list(pin_levels(writes(0))) + [f"trim{bit}" for bit in range(TRIM_BITS)]
     nodes = [cell(row, bit, node) for row in range(WORDS) for bit in range(BITS) for node in trim.CELL_NODES]
     return nodes + [f"{pin}_drive" for pin in pins]
 
@@ -177,6 +178,14 @@ def read_results(time, wave, run, words, vdd):
     return measure.bit_errors(expected, read, width=BITS), max(access)
 
 
+def check_start(raw, words, vdd):
+    """Fails a run whose cells did not start from the intended words."""
+    wave = measure.load(raw, [f"v({node})" for node in cell_nodes()])
+    wrong = start_errors(wave, words, vdd)
+    if wrong:
+        raise measure.MeasureError(f"{wrong} cells did not start from the pattern")
+
+
 def checked(raw, run, words, vdd):
     """Bit errors, row-select errors and access of one active run."""
     names = ["v(clk)"] + [f"v(q{bit})" for bit in range(BITS)]
@@ -204,9 +213,7 @@ def main():
         guess = periphery_levels(circuit(run, vdd, code), folder)
         raw = spice.run(deck("write and read", run, vdd, code, array_state(words, vdd, spice.array_separator()) + "\n" + guess),
                         folder, "macro")
-        wave = measure.load(raw, [f"v({node})" for node in cell_nodes()])
-        if start_errors(wave, words, vdd):
-            raise measure.MeasureError(f"{start_errors(wave, words, vdd)} cells did not start from the pattern")
+        check_start(raw, words, vdd)
         data_errors, rows, access = checked(raw, run, words, vdd)
     else:
         # writes, then a sleep with EN low and the clock stopped, then the reads
@@ -214,9 +221,7 @@ def main():
         guess = periphery_levels(circuit(run, vdd, code), folder)
         raw = spice.run(deck("writes", run, vdd, code, array_state(words, vdd, spice.array_separator()) + "\n" + guess,
                              keep_state=True), folder, "writes")
-        wave = measure.load(raw, [f"v({node})" for node in cell_nodes()])
-        if start_errors(wave, words, vdd):
-            raise measure.MeasureError(f"{start_errors(wave, words, vdd)} cells did not start from the pattern")
+        check_start(raw, words, vdd)
         _, write_rows, _ = checked(raw, run, words, vdd)
         written_state = measure.final_state(raw)
         held = "\n".join([supplies(vdd), held_pins(written_state), macro_instance()])

@@ -310,29 +310,22 @@ def operating_point(path):
     Node names are lower case, in the form v(xmacro.xcontrol.clkb). The model's own inner nodes
     (names with #) and branch currents are left out.
     """
-    path = Path(path)
-    try:
-        blob = path.read_bytes()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read raw file ({error.strerror})") from None
-    _check_layout(blob, path)
-    count, points, width, data_start, binary = _read_header(blob, 0, path)
-    if not binary or points != 1 or width != 8:
+    names, values = _binary_points(path, "operating point")
+    if len(values) != 1:
         raise MeasureError(f"{path}: not a real binary operating point")
-    names = _variable_names(blob, data_start)
-    values = np.frombuffer(blob[data_start:data_start + 8 * count], dtype="<f8")
-    if len(names) != count or not np.all(np.isfinite(values)):
-        raise MeasureError(f"{path}: garbled operating point")
-    return {name: float(value) for name, value in zip(names, values)
-            if name.startswith("v(") and "#" not in name}
+    return _node_voltages(path, names, values[0])
 
 
 def final_state(path):
-    """Node voltages at the last point of a transient raw file, by name.
+    """Node voltages at the last point of a transient raw file, by name, as in operating_point."""
+    names, values = _binary_points(path, "transient")
+    if names[0] != "time":
+        raise MeasureError(f"{path}: no time axis in the transient")
+    return _node_voltages(path, names, values[-1])
 
-    Names are lower case, in the form v(xmacro.xcontrol.clkb); the model's own inner nodes and
-    branch currents are left out, as in operating_point.
-    """
+
+def _binary_points(path, what):
+    """Variable names and the points of a real binary raw file, one row a point."""
     path = Path(path)
     try:
         blob = path.read_bytes()
@@ -341,15 +334,18 @@ def final_state(path):
     _check_layout(blob, path)
     count, points, width, data_start, binary = _read_header(blob, 0, path)
     if not binary or width != 8:
-        raise MeasureError(f"{path}: not a real binary transient")
+        raise MeasureError(f"{path}: not a real binary {what}")
     names = _variable_names(blob, data_start)
-    if len(names) != count or names[0] != "time":
-        raise MeasureError(f"{path}: no time axis in the transient")
+    if len(names) != count:
+        raise MeasureError(f"{path}: garbled {what}")
     values = np.frombuffer(blob[data_start:data_start + 8 * count * points], dtype="<f8")
-    last = values.reshape(points, count)[-1]
-    if not np.all(np.isfinite(last)):
-        raise MeasureError(f"{path}: garbled last point")
-    return {name: float(value) for name, value in zip(names, last)
+    return names, values.reshape(points, count)
+
+
+def _node_voltages(path, names, point):
+    if not np.all(np.isfinite(point)):
+        raise MeasureError(f"{path}: garbled point")
+    return {name: float(value) for name, value in zip(names, point)
             if name.startswith("v(") and "#" not in name}
 
 

@@ -106,7 +106,7 @@ EMPTY_LOAD = ".subckt wk_array_load " + " ".join(ARRAY_PORTS) + " vss\n.ends wk_
 
 def starting_levels(point, skip=("v(vdd)", "v(vddh)")):
     """.nodeset lines from an operating point, as the first guess of a later one."""
-    return "\n".join(f".nodeset {name}={volts:.6g}" for name, volts in point.items() if name not in skip)
+    return _node_lines(".nodeset", point, skip)
 
 
 def spiceinit(folder):
@@ -146,7 +146,11 @@ def run(deck, folder, name, raw=True):
 
 def initial_conditions(state, skip=("v(vdd)", "v(vddh)")):
     """.ic lines that start a deck where another one ended."""
-    return "\n".join(f".ic {name}={volts:.6g}" for name, volts in state.items() if name not in skip)
+    return _node_lines(".ic", state, skip)
+
+
+def _node_lines(keyword, voltages, skip):
+    return "\n".join(f"{keyword} {name}={volts:.6g}" for name, volts in voltages.items() if name not in skip)
 
 
 def measures(folder, name):
