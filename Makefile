@@ -11,7 +11,7 @@ all: cells states layout
 # generated netlists, committed beside their generators
 cells: cells/wk_array.spice cells/wk_array_load.spice
 
-cells/wk_array.spice cells/wk_array_load.spice &: tools/gen_array.py
+cells/wk_array.spice cells/wk_array_load.spice &: tools/gen_array.py wenkeep/stimulus.py
 	$(PYTHON) tools/gen_array.py cells
 
 # starting states of the whole-macro decks, made at build time because they follow every cell
@@ -34,12 +34,16 @@ check: test lowgmin signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run side by side. The array's runs are niced, so they take the cores that
-# the macro's configuration leaves idle towards its end instead of slowing its long runs. The
-# array's log is printed once both are done.
+# Both configurations start together at one priority, and the macro's pool is three runs a core.
+# signoff starts runs in the order of the rows, which puts the host-sleep, power-up and short runs
+# behind all ten whole-macro runs, so a pool of one run a core left them and the extracted-array
+# runs to the end of the run. Sixteen whole-macro decks on 8 cores took 2.3 times as long each
+# as eight did, so the cores lose about an eighth of their throughput while every run shares them.
+SIGNOFF_JOBS ?= $(shell echo $$(( 3 * $$(nproc) )))
+
 signoff: cells states layout
-	nice -n 19 signoff run $(ARRAY_CONFIG) > build/signoff-array.log 2>&1 & array=$$!; \
-	signoff run $(CONFIG); models=$$?; \
+	signoff run -j 5 $(ARRAY_CONFIG) > build/signoff-array.log 2>&1 & array=$$!; \
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG); models=$$?; \
 	wait $$array; arrays=$$?; cat build/signoff-array.log; \
 	test $$models -eq 0 && test $$arrays -eq 0
 
@@ -64,5 +68,23 @@ sim: cells states
 crossings: cells states
 	$(PYTHON) tools/crossings.py
 
+.PHONY: datasheet-plots
+# plots of doc/datasheet.md from the sign-off values of the last run and a trim run at slow
+datasheet-plots: cells states
+	$(PYTHON) tools/plot_datasheet.py
+
+.PHONY: read-spread
+# 200 mismatched copies of one column at each 0 C corner of the read-spread rows, recorded
+# outside CI
+read-spread: cells states
+	$(PYTHON) tools/read_spread.py --copies 200
+
 clean:
 	rm -rf build
+
+.PHONY: model-record
+# figures of the model that CI does not simulate: a held 1 over a sleep with both PSP builds, the
+# die's read-error rate and standby from 0 C to 70 C, recorded outside CI
+model-record: cells
+	bash tools/low_gmin_psp.sh build/lowgmin
+	$(PYTHON) tools/model_record.py

@@ -148,7 +148,10 @@ sense path, and the review of the revised plan at limits and mode changes added 
    * - C3
      - The trim never trims: the fastest code passes at every corner.
      - Costs margin
-     - Not fixed. With the settled held 1 as the worst read, the search still stops at code 0 or 1.
+     - Not fixed. With the settled held 1 as the worst read and each sense trip from a DC sweep,
+       the first passing code is still 0 or 1 at every corner (1 to 3 over the slow die's 20
+       mismatch samples), and at the typical corner the read at code 0 is a race between the sense
+       output and SAE.
      - Trim bench, ``search_margin_code*_mv``; pending.
    * - C4
      - Retention failed at fast, 70 C with a held 1 facing WBL at 0 V.
@@ -160,7 +163,11 @@ sense path, and the review of the revised plan at limits and mode changes added 
      - Blocks the second phase
      - The stops are removed at their cause (chgtol, abstol and the maximum step; see
        doc/simulation_options.md). No run has a shunt or a repeat. Mismatch samples of the trim
-       bench run only the search and the trimmed reads.
+       bench run only the search and the trimmed reads. A cheaper charge tolerance (3e-16 C)
+       stopped the reads after sleep. 1e-15 C ran them with 30 % fewer iterations but stopped two
+       whole-macro runs in each of two CI runs, with and without 2 fF of wire on each sense
+       output, so the whole-macro cycles stay at 50 s to 55 s of one core and CI is over its
+       budget after three recorded attempts.
      - Every CI run at one set of options; the README records the run time.
    * - C6
      - Without the model's fixed 1e-15 S channel conductance a held 1 is lost at 0 C.
@@ -182,12 +189,17 @@ sense path, and the review of the revised plan at limits and mode changes added 
      - Blocks the specification on silicon
      - Not fixed. The third cell attempt budgets the gap at 104 mV against 4 sigma of 77 mV of
        the data and RWL devices together.
-     - The read-spread bench is pending.
+     - The read-spread bench reads 30 mismatched copies of one column on one die, trimmed at
+       27 C and 1.2 V, at slow, slow_n_fast_p and fast_n_slow_p, 1.08 V, 0 C. Row
+       ``read0_spread`` holds the mean minus three sigma of the fresh-0 margin to 100 mV, and
+       ``make read-spread`` records 200 copies a corner outside CI. In that record the worst
+       fresh 0 of 200 at fast_n_slow_p read with 7.8 mV of margin, 5.4 sigma below the mean.
    * - M3
      - The weakest held 1 of 256 reads as 0 after sleep at 0 C.
      - Blocks the specification
      - Not fixed, as M2.
-     - Pending with M2.
+     - The read-spread bench of M2, whose row ``read1_spread`` reads a held 1 started where it
+       settles in standby at each of those corners.
    * - M4
      - A replica level made by leakage has no power-up state.
      - Blocks the specification if built so

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from wenkeep import macro, measure, stimulus, trim
+from wenkeep import macro, measure, spice, stimulus, trim
 from wenkeep.stimulus import Cycle
 
 
@@ -151,3 +151,30 @@ def test_the_reads_of_the_sense_path_see_a_settled_one_then_a_fresh_zero():
         else:
             stored.append([(word >> column) & 1 for column in trim.READ_COLUMNS])
     assert stored == [[1, 1], [0, 0]]
+
+
+def test_devices_come_in_netlist_order_with_their_nodes():
+    cells = {"inv": (["a", "y", "vdd", "vss"],
+                     [["xp", "y", "a", "vdd", "vdd", "sg13_hv_pmos", "w=1u", "l=0.4u"],
+                      ["xn", "y", "a", "vss", "vss", "sg13_hv_nmos", "w=0.3u", "l=0.45u"]]),
+             "pair": (["a", "y", "vdd", "vss"],
+                      [["x1", "a", "mid", "vdd", "vss", "inv"], ["x2", "mid", "y", "vdd", "vss", "inv"]])}
+    lines = [["xfirst", "in", "0", "0", "0", "sg13_hv_nmos", "w=2u", "l=1u"],
+             ["xchain", "in", "out", "vdd", "0", "pair"]]
+    found = list(trim.devices(lines, cells))
+    assert [path for path, *_ in found] == ["xfirst", "xchain.x1.xp", "xchain.x1.xn", "xchain.x2.xp", "xchain.x2.xn"]
+    assert found[1][2] == ["xchain.mid", "in", "vdd", "vdd"]
+    assert found[4][2] == ["out", "xchain.mid", "0", "0"]
+    assert found[0][3] == ["w=2u", "l=1u"]
+
+
+def test_an_unknown_subcircuit_fails():
+    with pytest.raises(spice.SimulationError):
+        list(trim.devices([["xa", "1", "2", "nothing"]], {}))
+
+
+def test_inline_comments_leave_the_device_words():
+    assert trim.uncommented("xn y a vss vss sg13_hv_nmos w=0.3u l=0.45u $ minimum, leakage").split() == \
+        ["xn", "y", "a", "vss", "vss", "sg13_hv_nmos", "w=0.3u", "l=0.45u"]
+    assert trim.uncommented("xp y a vdd vdd sg13_hv_pmos w=1u l=0.4u ; wide").split()[-1] == "l=0.4u"
+    assert trim.uncommented("* xq y a vdd vdd sg13_hv_pmos") == ""

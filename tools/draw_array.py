@@ -187,11 +187,11 @@ def draw_bitcell(layout, devices):
     x_access, x_pull, x_tap = x_access + shift, x_pull + shift, x_tap + shift
     x_header = x_pull + d["xnq"].length + ACTIVE_SPACE
     x_read = x_header + d["xhq"].length + ACTIVE_SPACE
-    share_x = d["xrwl"].w == d["xdata"].w
-    x_data = x_read + (d["xrwl"].pitch if share_x else d["xrwl"].length + 260)
-    share_vss = d["xdata"].w == d["xeq"].w
-    x_equaliser = x_data + (d["xdata"].pitch if share_vss else d["xdata"].length + 260)
-    x_read_end = x_equaliser + d["xeq"].length
+    share_x = d["xrwl"].w == d["xeq"].w
+    x_equaliser = x_read + (d["xrwl"].pitch if share_x else d["xrwl"].length + 260)
+    share_vss = d["xeq"].w == d["xdata"].w
+    x_data = x_equaliser + (d["xeq"].pitch if share_vss else d["xeq"].length + 260)
+    x_read_end = x_data + d["xdata"].length
     footer_well_right = x_header + d["xfq"].length + WELL_ENCLOSURE
     width = up10(max(x_read_end + ACTIVE_SPACE + x_header + d["xhq"].length,
                      2 * footer_well_right + WELL_SPACE))
@@ -212,13 +212,18 @@ def draw_bitcell(layout, devices):
     # tracks: cross-coupled gates on metal2, word lines on metal3, bitlines on metal4. The write
     # bitlines are pulled in from the cell edge, since next to the neighbour's complement they couple
     # more than their own load, and rwlb is kept away from rwl, which moves in opposite phase.
+    # The wwl and rwl edges couple onto a fresh 0 that the access device left near |Vtp|, and
+    # lifted it far enough to read as a 1 at fast_n_slow_p, so wwl is contacted away from q and
+    # rwl runs below the footer wells.
     x_wbl, x_rbl = up10(width // 6), x_read + 150
     y_bitline_via = y_pmos + 145
     y_wwl = y_pmos - 460
+    x_wwl = x_access + 150
     y_qb = y_wwl - 505
     y_q = y_nmos - 360
-    y_rwl = y_q - 510
-    y_rwlb = min(y_rwl - 450, 1300)
+    y_rwl_gate = y_q - 910
+    y_rwl = y_footer_well - 300
+    y_rwlb = up10((y_rwl + y_q) // 2)
 
     draw = Drawing(layout, cell, width)
 
@@ -265,12 +270,14 @@ def draw_bitcell(layout, devices):
         draw.box(METAL1, access_left - 25, y_pmos, access_left + 185, y_pmos + PAD_LENGTH, mirror)
         draw.bitline(access_left + 80, y_bitline_via, x_wbl, mirror)
 
-        # write word line: access gate contact below the device, up to metal3
+        # write word line: access gate contact below the bitline column, clear of the q column,
+        # up to metal3
         access_poly = x_access + COLUMN + GATE_GAP
-        access_gate = access_poly + access.l // 2
-        draw.box(POLY, access_poly, y_pmos - 370, access_poly + access.l, y_pmos, mirror)
-        draw.gate_contact(access_gate, y_pmos - 220, y_wwl - 145, y_pmos - 90, mirror)
-        draw.stack(access_gate, y_wwl, 3, mirror)
+        y_contact = y_pmos - 310
+        draw.box(POLY, access_poly, y_contact - 150, access_poly + access.l, y_pmos, mirror)
+        draw.box(POLY, x_wwl - 150, y_contact - 150, access_poly, y_contact + 150, mirror)
+        draw.gate_contact(x_wwl, y_contact, y_wwl - 160, y_pmos - 180, mirror)
+        draw.stack(x_wwl, y_wwl, 3, mirror)
 
         # q: shared column down through the pull-down to the q track (left half only)
         q_bottom = y_q - 145 if not mirror else y_nmos + pull_down.w - 10
@@ -322,18 +329,19 @@ def draw_bitcell(layout, devices):
             draw.box(METAL1, q_column, y_qb - 145, q_column + 160, y_pmos + 10, True)
             draw.stack(q_column + 80, y_qb, 2, True)
 
-    # read port: rbl | rwl | x | data | vss | equaliser | x
+    # read port: rbl | rwl | x | equaliser | vss | data | x, so that the rwl gate is not beside
+    # the data gate
     rwl, data, equaliser = d["xrwl"], d["xdata"], d["xeq"]
     draw.device(rwl, x_read, y_nmos)
-    draw.device(data, x_data, y_nmos)
     draw.device(equaliser, x_equaliser, y_nmos)
+    draw.device(data, x_data, y_nmos)
     x_column = x_read + rwl.pitch + 70
-    vss_column = x_data + data.pitch + 70
-    x_far_column = x_equaliser + equaliser.pitch + 70
+    vss_column = x_equaliser + equaliser.pitch + 70
+    x_far_column = x_data + data.pitch + 70
     if not share_x:
-        draw.box(METAL1, x_column, y_nmos, x_data + 230, y_nmos + min(rwl.w, data.w))
+        draw.box(METAL1, x_column, y_nmos, x_equaliser + 230, y_nmos + min(rwl.w, equaliser.w))
     if not share_vss:
-        draw.box(METAL1, vss_column, y_nmos, x_equaliser + 230, y_nmos + min(data.w, equaliser.w))
+        draw.box(METAL1, vss_column, y_nmos, x_data + 230, y_nmos + min(equaliser.w, data.w))
 
     # read bitline, up to metal4
     draw.box(METAL1, x_read + 45, y_nmos, x_read + 255, y_nmos + PAD_LENGTH)
@@ -343,19 +351,25 @@ def draw_bitcell(layout, devices):
     y_link = y_nmos + max(rwl.w, data.w, equaliser.w) + 180
     draw.box(METAL1, x_column, y_nmos + rwl.w - 10, x_column + 160, y_link + 160)
     draw.box(METAL1, x_column, y_link, x_far_column + 160, y_link + 160)
-    draw.box(METAL1, x_far_column, y_nmos + equaliser.w - 10, x_far_column + 160, y_link + 160)
+    draw.box(METAL1, x_far_column, y_nmos + data.w - 10, x_far_column + 160, y_link + 160)
 
     # vss down to the rail
     draw.box(METAL1, vss_column, 0, vss_column + 160, y_nmos + 10)
 
     # gates, contacted below the device
-    gates = ((rwl, x_read, y_rwl, 3), (data, x_data, y_q, 2), (equaliser, x_equaliser, y_rwlb, 3))
+    gates = ((rwl, x_read, y_rwl_gate, 2), (data, x_data, y_q, 2), (equaliser, x_equaliser, y_rwlb, 3))
     for device, x, y_contact, top in gates:
         gate = x + COLUMN + GATE_GAP
         centre = gate + device.l // 2
         draw.box(POLY, gate, y_contact - 150, gate + device.l, y_nmos)
         draw.gate_contact(centre, y_contact, y_contact - 215, y_contact + 215)
         draw.stack(centre, y_contact, top)
+
+    # rwl gate down to its track on metal2
+    rwl_centre = x_read + COLUMN + GATE_GAP + rwl.l // 2
+    draw.box(METAL2, rwl_centre - LINE // 2, y_rwl, rwl_centre + LINE // 2, y_rwl_gate + 145)
+    draw.centred(METAL2, rwl_centre, y_rwl, LANDING, LANDING)
+    draw.centred(VIA2, rwl_centre, y_rwl, VIA, VIA)
 
     # metal2 tracks and metal3 word lines
     q_via = x_pull + 150

@@ -9,13 +9,15 @@ devices' own capacitance is in their models). A run on the extracted array leave
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from wenkeep.stimulus import ARRAY_LINE_FF  # noqa: E402
+
 ROWS = 16
 COLUMNS = 16
 ROW_LINES = ("wwl", "rwl", "rwlb")
 COLUMN_LINES = ("wbl", "wblb", "rbl")
-
-# wiring capacitance of one line, extracted from the drawn array (fF)
-LINE_FF = {"wwl": 27.9, "rwl": 20.0, "rwlb": 24.6, "wbl": 17.6, "wblb": 16.7, "rbl": 14.2}
 
 
 def ports():
@@ -42,7 +44,7 @@ def loads():
     text.append(".subckt wk_array_load " + " ".join(ports()) + " vss")
     for line in ROW_LINES + COLUMN_LINES:
         count = ROWS if line in ROW_LINES else COLUMNS
-        text += [f"cw_{line}{index} {line}{index} vss {LINE_FF[line]:g}f" for index in range(count)]
+        text += [f"cw_{line}{index} {line}{index} vss {ARRAY_LINE_FF[line]:g}f" for index in range(count)]
     text += [".ends wk_array_load", ""]
     return "\n".join(text)
 

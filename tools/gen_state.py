@@ -9,7 +9,6 @@ made at build time, because they go stale whenever a cell changes.
 
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path

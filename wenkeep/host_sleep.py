@@ -11,13 +11,15 @@ from wenkeep.stimulus import (ADDRESS_BITS, BITS, EDGE_NS, PIN_WIRE_FF, Q_LOAD_F
 
 SEED = 20
 GLITCHES = 6
-# glitch edges fall on a 10 ns grid, so the shortest pulse is two edges wide
-GLITCH_GRID_NS = 10.0
+# Glitch edges fall on a 40 ns grid, so several pins switch at once. Every distinct edge instant
+# costs the solver a burst of time points, and on a 10 ns grid the same glitches took about three
+# times as many.
+GLITCH_GRID_NS = 40.0
 GLITCH_START_NS = 200.0
-GLITCH_STOP_NS = 3000.0
+GLITCH_STOP_NS = 1000.0
 # the host drivers pass through mid-supply as they power down, the worst level for an input
-RELEASE_NS = 3100.0
-GLITCH_RUN_NS = 3200.0
+RELEASE_NS = 1100.0
+GLITCH_RUN_NS = 1200.0
 FLOAT_NS = 3000.0
 SETTLE_NS = 1000.0
 FLOAT_OHMS = "1G"

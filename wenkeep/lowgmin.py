@@ -292,7 +292,7 @@ def main(argv=None):
         print(f"lowgmin: {error}", file=sys.stderr)
         return 1
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
         for found, error in pool.map(attempt, jobs(table, bitcell)):
             results.update(found)
             if error:

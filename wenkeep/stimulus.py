@@ -12,6 +12,8 @@ SOURCE_OHMS = 1000
 Q_LOAD_FF = 20
 # routed wire of an input pin
 PIN_WIRE_FF = 20
+# wiring capacitance of one array line, extracted from the drawn array (fF)
+ARRAY_LINE_FF = {"wwl": 27.9, "rwl": 26.4, "rwlb": 22.9, "wbl": 18.3, "wblb": 17.4, "rbl": 14.1}
 
 WORDS = 16
 BITS = 16
@@ -103,8 +105,9 @@ def pin_wire(name):
 
 def pin_sources(cycles, vdd, trim_code, awake=True, outputs=range(BITS)):
     """Voltage sources behind 1 kOhm for every input pin, and the loads of the Q pins given."""
+    pins = pin_levels(cycles, awake)
     lines = []
-    for name, levels in pin_levels(cycles, awake).items():
+    for name, levels in pins.items():
         lines.append(f"v{name} {name}_drive 0 {pwl(levels, vdd)}")
         lines += pin_wire(name)
     for bit in range(TRIM_BITS):

@@ -1,11 +1,12 @@
 """Sense-enable trim: the search at 27 C and 1.2 V and the read margin at the corner."""
 
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from wenkeep import measure, spice
-from wenkeep.stimulus import (Cycle, PERIOD_NS, cell_levels, cell_state, change_ns, clock_rise_ns,
+from wenkeep.stimulus import (ARRAY_LINE_FF, Cycle, PERIOD_NS, cell_levels, cell_state, change_ns, clock_rise_ns,
                               pin_sources)
 
 SEARCH_TEMP = 27.0
@@ -15,12 +16,20 @@ MID_CODE = 3
 MARGIN_MV = 100.0
 COLUMNS = 16
 ROWS = 16
+# gate load of the fourteen cells of row 0 that the sense path leaves out (fF)
+MISSING_CELLS_FF = {"wwl": 21.8, "rwl": 9.8, "rwlb": 9.8}
 # the word line devices count as conducting above this gate voltage
 OVERLAP_VOLTS = 0.5
 
-# the forced bitline ramps over 0.25 VDD between these times, while SAE is high after the read of
-# the first cycle at code 0
-TRIP_RAMP_NS = (400.0, 760.0)
+# Each sense inverter's trip is its DC transfer crossing VDD/2. A forced ramp in the transient
+# trips about 0.1 V late at slow, 0 C, where the inverter's output moves at nanoamperes near its
+# trip, and a DC sweep of the whole sense path spent minutes on its operating point. The sweep deck
+# therefore keeps the sense inverters alone and puts an idle device, all terminals at vss, in place
+# of every other device, in the same order with the same model and sizes, so that each draws the
+# same mismatch as in the reads.
+TRIP_SHARES = (0.30, 0.85)
+TRIP_STEP_V = 1e-3
+KIT_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 # a held 1 has settled once it moves by less than this over the window, or at the time limit
 SETTLED_VOLTS_PER_S = 1e-3
@@ -82,15 +91,15 @@ def sense_path():
             for row in range(1, ROWS):
                 lines.append(f"xc{row}_{column} vddh 0 vddh wbl{column} wblb{column} rbl{column} vdd 0 wk_bitcell")
             lines.append(f"xwrite{column} d{column} en wbe wbl{column} wblb{column} vdd 0 wk_write_driver")
-            lines += [f"cw_wbl{column} wbl{column} 0 17.6f", f"cw_wblb{column} wblb{column} 0 16.7f"]
+            lines += [f"cw_{line}{column} {line}{column} 0 {ARRAY_LINE_FF[line]:g}f" for line in ("wbl", "wblb")]
             lines.append(f"xsense{column} rbl{column} sae so{column} q{column} vdd 0 wk_sense")
-        lines.append(f"cw_rbl{column} rbl{column} 0 14.2f")
+        lines.append(f"cw_rbl{column} rbl{column} 0 {ARRAY_LINE_FF['rbl']:g}f")
         lines.append(f"xprecharge{column} pchb rbl{column} vdd wk_precharge")
 
     # the array's extracted wiring, fourteen missing cells on row 0, fifteen missing row drivers on
     # the global enables, fourteen missing write drivers on wbe and sense cells on sae (1.5 fF each)
-    lines += ["cw_wwl0 wwl0 0 49.7f", "cw_rwl0 rwl0 0 29.8f", "cw_rwlb0 rwlb0 0 34.4f",
-              "cw_weh weh 0 40f", "cw_reh reh 0 40f"]
+    lines += [f"cw_{line}0 {line}0 0 {ARRAY_LINE_FF[line] + load:g}f" for line, load in MISSING_CELLS_FF.items()]
+    lines += ["cw_weh weh 0 40f", "cw_reh reh 0 40f"]
     lines += [f"cw_{name} {name} 0 20f" for name in
               ("ag0", "ag1", "ag2", "ag3", "agb0", "agb1", "agb2", "agb3", "acc")]
     lines += ["cw_pchb pchb 0 25f", "cw_sae sae 0 46f", "cw_wbe wbe 0 80f"]
@@ -133,10 +142,11 @@ def settled(folder, temp, vdd):
     return levels, instant
 
 
-def transient_deck(code, temp, vdd, held):
+def transient_deck(code, temp, vdd, held, extra=()):
     stop = len(CYCLES) * PERIOD_NS + 100
     saved = ["clk", "sae", "rwl0", "rwlb0"] + [f"rbl{column}" for column in READ_COLUMNS]
     saved += [f"q{column}" for column in READ_COLUMNS]
+    saved = list(dict.fromkeys(saved + list(extra)))
     return "\n".join([
         f"wenkeep sense path, trim code {code}",
         spice.header(temp=temp, vdd=vdd), spice.OPTIONS, spice.netlist(levels=()),
@@ -145,37 +155,98 @@ def transient_deck(code, temp, vdd, held):
         f".tran 1n {stop:g}n 0 {spice.MAX_STEP_NS:g}n", ".end", ""])
 
 
-def trip_deck(temp, vdd, held):
-    """The same netlist with the read bitlines forced, ramped for each sense inverter's own trip.
+def subcircuits():
+    """Ports and instance lines of every subcircuit that the decks include, by name."""
+    files = [line.split(None, 1)[1].strip() for line in spice.netlist(levels=()).splitlines()
+             if line.lower().startswith(".include")]
+    cells, name = {}, None
+    for path in files:
+        for line in Path(path).read_text().splitlines():
+            words = uncommented(line).split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if keyword.startswith("+"):
+                raise spice.SimulationError(f"{path}: continuation lines are not read here")
+            if keyword == ".subckt":
+                name = words[1].lower()
+                cells[name] = ([word.lower() for word in words[2:]], [])
+            elif keyword == ".ends":
+                name = None
+            elif name and keyword.startswith("x"):
+                cells[name][1].append(words)
+    return cells
 
-    It keeps the netlist of the reads, so every device draws the same mismatch. A transient ramp
-    stands in for a DC sweep, whose operating point had to find every floating stack node of the
-    cells and lost its way in two mismatch samples. The ramp runs while SAE is high after a read,
-    with the output latch's master closed, because a latch following a slowly ramped input flips
-    regeneratively in the middle of a long step and stopped the solver.
+
+def uncommented(line):
+    """A netlist line without its comment: a whole line from *, or the rest after $ or ;."""
+    if line.lstrip().startswith("*"):
+        return ""
+    return re.split(r"\s[$;]", line, maxsplit=1)[0]
+
+
+def devices(lines, cells, prefix="", nodes=None):
+    """The kit's devices under instance lines, in netlist order: (path, model, nodes, sizes)."""
+    for words in lines:
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        sizes = [word for word in words[1:] if "=" in word]
+        terminals = [word.lower() for word in words[1:] if "=" not in word]
+        model, terminals = terminals[-1], terminals[:-1]
+        path = prefix + words[0].lower()
+        mapped = [nodes.get(node, node if node == "0" else f"{prefix}{node}") if prefix else node
+                  for node in terminals]
+        if model in KIT_DEVICES:
+            if any("{" in size for size in sizes):
+                raise spice.SimulationError(f"{path}: sizes given by expression are not read here")
+            yield path, model, mapped, sizes
+        elif model in cells:
+            ports, body = cells[model]
+            if sizes or len(ports) != len(mapped):
+                raise spice.SimulationError(f"{path}: instance does not match subcircuit {model}")
+            yield from devices(body, cells, path + ".", dict(zip(ports, mapped)))
+        else:
+            raise spice.SimulationError(f"{path}: unknown subcircuit {model}")
+
+
+def trip_deck(title, lines, sensed, temp, vdd):
+    """DC sweep of the sense inverters of a netlist, every other device idle.
+
+    sensed maps each sense cell's instance to its input and output nodes.
     """
-    low, high = 0.4 * vdd, 0.65 * vdd
-    start, stop = TRIP_RAMP_NS
-    force = [f"vforce{READ_COLUMNS[0]} rbl{READ_COLUMNS[0]} 0 "
-             f"pwl(0 {low:.4g} {start:g}n {low:.4g} {stop:g}n {high:.4g})"]
-    force += [f"eforce{column} rbl{column} 0 rbl{READ_COLUMNS[0]} 0 1" for column in READ_COLUMNS[1:]]
-    measures = [f".meas tran trip{column} find v(rbl{column}) when v(so{column})={vdd / 2:g}"
-                for column in READ_COLUMNS]
+    inputs = {node: instance for instance, (node, _) in sensed.items()}
+    body = []
+    for number, (path, model, nodes, sizes) in enumerate(devices([line.split() for line in lines], subcircuits())):
+        drain, gate, source, bulk = nodes
+        if gate in inputs and path.startswith(f"{inputs[gate]}."):
+            if "." in drain:
+                raise spice.SimulationError(f"{path}: the sense inverter drives an inner node")
+            body.append(f"xtrip{number} {drain} ramp {source} {bulk} {model} {' '.join(sizes)}")
+        else:
+            body.append(f"xidle{number} 0 0 0 0 {model} {' '.join(sizes)}")
+    low, high = (share * vdd for share in TRIP_SHARES)
+    measures = [f".meas dc trip_{output} when v({output})={vdd / 2:g} fall=1" for _, output in sensed.values()]
     return "\n".join([
-        "wenkeep sense path, sense inverter trip",
-        spice.header(temp=temp, vdd=vdd), spice.OPTIONS, spice.netlist(levels=()),
-        supplies(vdd), pin_sources(CYCLES[:1], vdd, 0, outputs=READ_COLUMNS), sense_path(), *force,
-        initial_state(vdd, held), f".tran 1n {stop:g}n 0 {spice.MAX_STEP_NS:g}n", *measures, ".end", ""])
+        title, spice.header(temp=temp, vdd=vdd), spice.OPTIONS, spice.netlist(levels=()),
+        supplies(vdd), f"vramp ramp 0 {low:.4g}", *body,
+        f".dc vramp {low:.4g} {high:.4g} {TRIP_STEP_V:g}", *measures, ".end", ""])
 
 
-def trips(folder, temp, vdd, held):
-    name = f"trip_{temp:g}C_{vdd:g}V"
-    spice.run(trip_deck(temp, vdd, held), folder, name, raw=False)
+def dc_trips(folder, name, lines, sensed, temp, vdd):
+    """Each sense cell's trip, by instance."""
+    spice.run(trip_deck(f"wenkeep {name}, sense inverter trips", lines, sensed, temp, vdd), folder, name,
+              raw=False)
     found = spice.measures(folder, name)
-    try:
-        return {column: found[f"trip{column}"] for column in READ_COLUMNS}
-    except KeyError as missing:
-        raise spice.SimulationError(f"no sense trip for column {missing}") from None
+    missing = [instance for instance, (_, output) in sensed.items() if f"trip_{output}" not in found]
+    if missing:
+        raise spice.SimulationError(f"no sense trip for {', '.join(missing)}")
+    return {instance: found[f"trip_{output}"] for instance, (_, output) in sensed.items()}
+
+
+def trips(folder, temp, vdd):
+    sensed = {f"xsense{column}": (f"rbl{column}", f"so{column}") for column in READ_COLUMNS}
+    found = dc_trips(folder, f"trip_{temp:g}C_{vdd:g}V", sense_path().splitlines(), sensed, temp, vdd)
+    return {column: found[f"xsense{column}"] for column in READ_COLUMNS}
 
 
 def reads(folder, code, temp, vdd, trip, held):
@@ -220,7 +291,7 @@ def search(folder):
     Also returns the worst read of every code tried and the settled level of the held 1 there.
     """
     held, _ = settled(folder, SEARCH_TEMP, SEARCH_VDD)
-    trip = trips(folder, SEARCH_TEMP, SEARCH_VDD, held)
+    trip = trips(folder, SEARCH_TEMP, SEARCH_VDD)
     tried = {}
     for code in CODES:
         found = reads(folder, code, SEARCH_TEMP, SEARCH_VDD, trip, held)
@@ -238,7 +309,7 @@ def main():
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     code, tried, search_level = search(folder)
     held, settle_s = settled(folder, temp, vdd)
-    trip = trips(folder, temp, vdd, held)
+    trip = trips(folder, temp, vdd)
     applied = min(code, CODES[-1])
     after = reads(folder, applied, temp, vdd, trip, held)
     worst_after = worst_read(after)

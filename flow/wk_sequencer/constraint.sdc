@@ -1,0 +1,15 @@
+current_design wk_sequencer
+
+set clk_period 100
+set io_delay [expr {0.2 * $clk_period}]
+
+create_clock -name clk -period $clk_period [get_ports clk]
+
+set_input_delay $io_delay -clock clk [all_inputs -no_clocks]
+set_output_delay $io_delay -clock clk [all_outputs]
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

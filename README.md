@@ -47,17 +47,17 @@ Inputs are not registered. EN, WE, A and D must be stable from 50 ns before CLK 
 
 ## Results
 
-Every figure below comes from the recorded CI run of commit 2a1cd63 (`bash .ci/run` in a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores), and the extracted-array row from `signoff run signoff/array.toml` of the same commit in a second clean clone, since make stopped before it in the first. The wenkeep rows are schematic simulations in ngspice with the kit's PSP models, the listed cells and the array's extracted wiring as capacitors. The extracted-array row is a simulation of the array extracted from its layout. No figure comes from a model, which does not exist yet.
+Every figure below comes from the recorded CI run of commit a55c32a, except where a later run is named. No complete CI run of this stop has been recorded (Run time); the cells and the simulation options are those of these runs. The CI run of commit dd6bd59 ended SIGNOFF OPEN for the macro's configuration with the same macro figures, but its five extracted-array runs, niced behind the macro's runs, hit their 120-minute time-out, so the array's configuration ended SIGNOFF FAIL. The run of a55c32a (`bash .ci/run` in a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores) ended SIGNOFF OPEN for the macro's configuration and SIGNOFF PASS for the array's. The wenkeep rows are schematic simulations in ngspice with the kit's PSP models, the listed cells and the array's extracted wiring as capacitors. The extracted-array row is a simulation of the array extracted from its layout inside the schematic periphery. No figure comes from a model, which does not exist yet.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
 | Function, checkerboard and inverse at 1 MHz, pattern 1 after a 10 s sleep | 0 bits | 0 bits, both patterns | typical | macro |
 | Bit errors after trim | 0 bits | 0 bits at all five corners, both patterns | each corner | macro |
-| Read access, clock to Q after trim | 400 ns (stretch 150 ns) | 62.7 ns | slow, 1.08 V, 0 C | macro |
-| Read access, other corners | | 28.4 ns typical, 19.5 ns fast, 44.4 ns slow_n_fast_p, 39.6 ns fast_n_slow_p | | macro |
-| Read-bitline margin at SAE after trim | 100 mV | 475.5 mV typical, 362.2 mV slow, 497.9 mV fast, 416.1 mV slow_n_fast_p, 323.2 mV fast_n_slow_p | each corner | trim |
-| Trim code found at 27 C and 1.2 V | 0 to 7 | 1 typical, 2 slow, 1 fast, 2 slow_n_fast_p, 1 fast_n_slow_p | each corner | trim |
-| Margin of 20 mismatch samples of the slow die, trimmed at 27 C and 1.2 V, held at 1.08 V and 0 C | 100 mV | 184.2 mV worst of 19 samples (codes 2 to 4); sample 20 void, its trip outside the ramp | slow | trim |
+| Read access, clock to Q after trim | 400 ns (stretch 150 ns) | 62.7 ns on the schematic array; 91.8 ns with the extracted array (array_pattern) | slow, 1.08 V, 0 C | macro |
+| Read access, other corners | | 34.0 ns typical, 19.5 ns fast, 44.2 ns slow_n_fast_p, 39.5 ns fast_n_slow_p | | macro |
+| Read-bitline margin at SAE after trim | 100 mV | 452.1 mV typical, 362.1 mV slow, 497.3 mV fast, 416.5 mV slow_n_fast_p, 323.4 mV fast_n_slow_p | each corner | trim |
+| Trim code found at 27 C and 1.2 V | 0 to 7 | 2 typical, 2 slow, 1 fast, 2 slow_n_fast_p, 1 fast_n_slow_p | each corner | trim |
+| Margin of 20 mismatch samples of the slow die, trimmed at 27 C and 1.2 V, held at 1.08 V and 0 C | 100 mV | 187.4 mV worst of 20 samples (codes 2 to 4) | slow | trim |
 | Standby current, VDD plus VDDH | 2 nA (stretch 0.5 nA) | 0.025 nA | typical | standby |
 | Standby current, VDD plus VDDH | 150 nA | 3.35 nA | fast, 1.32 V, 70 C | standby |
 | Average power, write and read alternating at 1 MHz | 10 uW | 1.84 uW, no read error | typical | power |
@@ -65,12 +65,18 @@ Every figure below comes from the recorded CI run of commit 2a1cd63 (`bash .ci/r
 | Minimum VDDH boost keeping both values 10 s (project row) | 0.25 V | 0 V, the bottom of the sweep | fast, 1.32 V, 70 C | boost |
 | Power-up with VDDH first: open WWL, disturbed bitlines, errors of the first write and read (project rows) | 0 | 0, 0 and 0 at typical and slow_n_fast_p | typical, slow_n_fast_p | powerup |
 | Host sleep: errors after glitching and floating pins, and floating current (project rows) | 0 bits, 2 nA typical, 150 nA fast | 0 bits at both; 0.025 nA typical, 3.34 nA fast | typical, fast | host_sleep |
-| Extracted array, both patterns on addresses 0, 7, 8 and 15 | 0 bits | 0 bits at typical, slow, fast and slow_n_fast_p (read access 73.0 ns at slow); unmet at fast_n_slow_p, where every read returned ones because the writes of 0 did not flip the extracted cell | each corner | array_pattern |
-| Model read access against the transistors | 15 % | not built | every corner | model |
+| Extracted array, both patterns on addresses 0, 7, 8 and 15 | 0 bits | 0 bits at all five corners; read access 39.8 ns typical, 91.8 ns slow, 19.5 ns fast, 52.0 ns slow_n_fast_p, 47.4 ns fast_n_slow_p (trim codes 3, 5, 1, 3 and 2) | each corner | array_pattern |
+| Model read access against the transistors, at trim code 3 | 15 % | 3.07 % typical, 3.21 % slow, 2.01 % fast, 3.50 % slow_n_fast_p, 3.28 % fast_n_slow_p (`signoff sim signoff/wenkeep.toml model` one corner at a time, slow after the bench's standby change, the others at f6f83d0, not a CI run) | every corner | model |
+| Standby current of the model, the sum of block leakages (project row) | 2 nA | 0.02516 nA, against 0.02517 nA for the whole macro (the same runs) | typical | model |
+| Sequencer bench against the macro model, and its reset test | 0 failures, 0 unknown outputs | 0 and 0 (`signoff sim signoff/wenkeep.toml logic flow` at 6df04f9, not a CI run) | no analog corner | logic |
+| Sequencer through the stock flow: violations, worst setup and hold slack at the slow and fast corners with a 5 % derate | 0, 0 ns, 0 ns | 0, 76.729 ns, 0.182 ns (the same run) | slow and fast Liberty | flow |
+| Read margin, mean minus 3 sigma over 30 mismatched copies of one column on one die, trimmed at 27 C and 1.2 V (project rows) | 100 mV | read 1 of a settled held 1: 315.6 mV slow, 270.0 mV slow_n_fast_p, 503.0 mV fast_n_slow_p; read 0 one cycle after its write: 383.1, 463.7 and 245.4 mV | slow, slow_n_fast_p, fast_n_slow_p, 1.08 V, 0 C | read_spread |
 
-The trim bench also prints, per corner, the level where a held 1 settles in standby (0.848 V typical, 0.823 V slow, 1.224 V fast, 0.821 V slow_n_fast_p and 0.819 V fast_n_slow_p, each within about 7 s), the margin at the untrimmed code 3 (426.0, 350.7, 428.6, 414.8 and 214.9 mV), the sense trip (54.6 % to 62.6 % of VDD), the trim step (4.2 ns fast to 9.9 ns slow), the overlap of RWL and RWLB above 0.5 V (0 ns at every corner) and the sag of a read-0 bitline at SAE for a cell written one cycle earlier (148.3 mV at fast_n_slow_p, 90.2 mV or less elsewhere). With VDDH late, the power-up bench found all 16 WWL open and all 16 write bitlines pulled low until VDDH passed about 0.75 V, and the first write and read after power-up were still right. The macro bench checks before each run that every cell starts from the intended word, and pattern 1 reads the 16 words after 10 s with EN low and the clock stopped, starting from the state at the end of the writes.
+The trim bench also prints, per corner, the level where a held 1 settles in standby (0.848 V typical, 0.823 V slow, 1.224 V fast, 0.821 V slow_n_fast_p and 0.819 V fast_n_slow_p, each within about 7 s), the margin at the untrimmed code 3 (453.1, 459.5, 438.0, 479.6 and 283.6 mV), the DC sense trip (50.1 % of VDD at fast_n_slow_p to 54.9 % at slow_n_fast_p), the trim step (4.2 ns fast to 9.9 ns slow), the overlap of RWL and RWLB above 0.5 V (0 ns at every corner) and the sag of a read-0 bitline at SAE for a cell written one cycle earlier (148.1 mV at fast_n_slow_p, 92.4 mV or less elsewhere). At typical, slow and slow_n_fast_p the read at code 0 failed the search, at typical because the latch took a wrong value (doc/failures.md, the latch race at code 0). With VDDH late, the power-up bench found all 16 WWL open and all 16 write bitlines pulled low until VDDH passed about 0.75 V, and the first write and read after power-up were still right (CI run of a55c32a). The macro bench checks before each run that every cell starts from the intended word, and pattern 1 reads the 16 words after 10 s with EN low and the clock stopped, starting from the state at the end of the writes.
 
-The array is drawn by tools/draw_array.py: a cell of 10.16 um by 7.44 um, an array of 163.96 um by 119.88 um, so 76.8 um2 a bit (2.5 times the plan's 30 um2, mostly the two separate footer wells of each cell). DRC finds no error, LVS matches, and the planted layout fault (the read port's gates on each other's word line) is caught by LVS. Its extracted wiring is 27.9 fF a WWL, 20.0 fF a RWL, 24.6 fF a RWLB, 17.6 fF a WBL, 16.7 fF a WBLB and 14.2 fF a RBL. doc/array_layout.png shows it.
+The array is drawn by tools/draw_array.py: a cell of 10.16 um by 7.44 um, an array of 163.96 um by 119.88 um, so 76.8 um2 a bit (2.5 times the plan's 30 um2, mostly the two separate footer wells of each cell). DRC finds no error, LVS matches, and the planted layout fault (the read port's gates on each other's word line) is caught by LVS. Its extracted wiring is 27.9 fF a WWL, 26.4 fF a RWL, 22.9 fF a RWLB, 18.3 fF a WBL, 17.4 fF a WBLB and 14.1 fF a RBL. doc/array_layout.png shows it.
+
+The read-spread bench trims one die at 27 C and 1.2 V, runs its sense path once at the corner, and drives 30 copies of one column from the recorded word lines, write bitlines, SAE and precharge. Each copy is written as its own instances, so that it draws its own mismatch, and every margin is taken against the copy's own DC sense trip. signoff allows no row with fewer than two samples, and a second die would repeat the trim search, so the bench loads the kit's mismatch sections itself, at seed 1 for the die's sense path and seed 1000 for the copies, prints the mean minus three sigma of the copies, and its rows carry no samples. In the CI run of commit dd6bd59 the 30 copies at slow gave 331.6 mV (read 1) and 262.7 mV (read 0), mean minus three sigma. The 200-copy record of `make read-spread` (doc/read_spread.md, commit eb09b1e) gave a read-1 margin of 311.8, 259.6 and 499.2 mV and a read-0 margin of 332.9, 455.5 and 179.4 mV (mean minus three sigma, slow, slow_n_fast_p and fast_n_slow_p) and no latch error. Its worst fresh 0 at fast_n_slow_p read with 7.8 mV of margin, 5.4 sigma below the mean of 389.9 mV, so a 256-bit die at that corner and 0 C is near a read error although the row holds.
 
 The shortest benches were also run once, outside CI, where the specification's ranges cross (slow at 0 C and fast at 70 C, each at 1.08 V and 1.32 V) by `make crossings`. Every row that applies there held, and doc/crossings.md records the figures.
 
@@ -92,6 +98,36 @@ Figures of the recorded CI run, schematic, first-cut cell, both write bitlines a
 
 With the low-GMIN build the retention deck gives 0.45 V at slow, 0 C, 0.50 V at slow, 70 C, 0.30 V at fast, 0 C and 0.45 V at fast, 70 C (no mismatch), and the standby current is 0.024 nA at typical and 3.35 nA at fast, 1.32 V, 70 C. The held 1 of the first-cut cell is therefore lost within about a minute at 0 C at three corners without the model's conductance, and at the other two it settles below the 0.6 V to 0.7 V of a freshly written 0. The third cell attempt of doc/failures.md holds a 1 above 1.02 V through 10 s at every corner with both builds, and is the cell that the macro has to move to.
 
+## Test sequencer
+
+rtl/wk_sequencer.sv is host-side logic that tests the macro with the checkerboard: it writes the checkerboard to all 16 words and reads them back, writes the inverse, drops EN for a sleep with the macro clock stopped, and reads the inverse back. Every bit read wrong adds one to its error count. It runs from a 10 MHz system clock, and one macro cycle takes 10 ticks, so the macro runs at 1 MHz.
+
+| Tick of the macro cycle | Pins |
+|---|---|
+| 0 | EN, WE, A and D change |
+| 2 | CLK rises, 200 ns after the inputs (setup 50 ns) |
+| 7 | CLK falls |
+| 9 | Q is sampled, 700 ns after CLK rose (read access at most 400 ns) |
+| 10, the next tick 0 | inputs change again, 300 ns after CLK fell (hold 200 ns) |
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | System clock, 10 MHz |
+| rst_n | input | Asynchronous reset, active low |
+| start | input | Starts the test while idle or finished |
+| q[15:0] | input | The macro's Q |
+| macro_clk, en, we, a[3:0], d[15:0] | output | The macro's CLK, EN, WE, A and D |
+| busy, done | output | Test running, test finished |
+| errors[9:0] | output | Bits read wrong, up to 512 |
+
+The sleep lasts SLEEP_TICKS system clocks (100,000,000 by default, 10 s). EN falls 300 ns after CLK falls on the last write, at the same edge as the other inputs change, and rises again 200 ns before the first read after the sleep.
+
+rtl/wk_macro_model.sv is a behavioural model of the macro for logic simulation, with a timescale of 1 ns. It stores a word on a write, drives Q 400 ns after CLK rises on a read (ACCESS_NS), and counts every misuse of its pins: EN, WE, A or D (D on writes) changing within 50 ns before CLK rises or before 200 ns after it falls, EN changing while CLK is high, an unknown input while EN is high, and a read of a word that was never written, whose Q is then unknown.
+
+The logic bench (`python3 -m wenkeep.logic`, Icarus) runs two sequencers side by side at a sleep of 40 ticks, one on a good macro model and one whose Q bit 3 is held at 0 on its way back. It checks that both finish, that 32 writes and 32 reads reach the pins, that the words stored after each half are the checkerboard and its inverse, that EN stays low with no clock edge through the sleep, that the good pair counts 0 errors and the stuck pair exactly 16, and that neither model saw a misuse, and prints the number of failed checks as logic.failures. The reset test holds Q unknown, as it is before the macro's first read, and counts every unknown output bit in reset, after its release and through the first ten writes (logic.unknown_outputs). The planted sequencer fault (tests/faults/sequencer_late_clock_fall.patch) lets the macro clock fall at tick 9, so the inputs change 100 ns after it, which the model reports as hold misuses.
+
+The flow bench (`python3 -m wenkeep.flow`) takes the sequencer through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2, configuration in flow/wk_sequencer/) with NUM_CORES from the machine's core count. Synthesis reads the SystemVerilog with yosys's slang front end, the floorplan is a 180 um square die, and the flow repairs timing at the slow and fast corners together (CORNERS = slow fast, hold margin 0.1 ns). The clock is 100 ns on clk, inputs and outputs get 20 % of the period as external delay, and the derate is 5 % (early 0.95, late 1.05). The bench prints flow.violations, the sum of routing DRC errors, antenna violations, the placement check after fill and the slew, capacitance, fanout, setup and hold violation counts of the flow's final report, and the worst setup and hold slack of the routed design with parasitics, timed by OpenROAD once with the slow Liberty alone and once with the fast Liberty alone.
+
 ## Usage
 
 The whole macro writing and reading both patterns at the typical corner:
@@ -112,6 +148,21 @@ The tests of CI, which .ci/run calls: the measurement tests, the low-GMIN cross-
 make check
 ```
 
+The read-spread bench with 200 column copies at each of its three corners, outside CI, to be recorded in the document Read spread of one column:
+
+```
+make read-spread
+```
+
+Each run trims the die once and drives the copies in groups of 30 from the recorded sense path. The record of commit eb09b1e took 16 to 20 minutes a corner on one core.
+
+The figures of the model that CI does not simulate (how long a held 1 stays readable with both PSP builds, the die's read-error rate and standby from 0 C to 70 C), outside CI, recorded in the document Model, and the datasheet's plots from the values of the last sign-off run:
+
+```
+make model-record
+make datasheet-plots
+```
+
 The project needs the `signoff` command on the PATH. It is the project's sign-off tool, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The project also needs ngspice, openvaf, KLayout's Python module under $PYTHON_EXE and the IHP SG13G2 PDK under $PDK_ROOT, and .ci/run installs the Python packages of requirements.txt.
 
 ## Layout of the repository
@@ -120,27 +171,35 @@ The project needs the `signoff` command on the PATH. It is the project's sign-of
 |---|---|
 | cells/ | One subcircuit a block. wk_array.spice and wk_array_load.spice are generated by tools/gen_array.py |
 | benches/ | Plain ngspice decks (standby, power, retention, boost). Their starting states are made at build time by tools/gen_state.py |
-| wenkeep/ | Measurements (measure.py), deck assembly (spice.py, stimulus.py), the trim procedure (trim.py), the macro pattern bench (macro.py), the extracted-array pattern (array_pattern.py), the power-up and host-sleep benches and the low-GMIN cross-check (lowgmin.py) |
-| tools/ | The array's drawing script (draw_array.py), netlist and state generators, and the low-GMIN model build |
+| benches/logic/ | The sequencer's testbench and reset test |
+| rtl/ | The test sequencer and the behavioural model of the macro |
+| flow/ | The sequencer's configuration and constraints for the stock flow |
+| wenkeep/ | The model (model.py) and its bench (model_bench.py), measurements (measure.py), deck assembly (spice.py, stimulus.py), the trim procedure (trim.py), the macro pattern bench (macro.py), the extracted-array pattern (array_pattern.py), the power-up and host-sleep benches, the read-spread bench (read_spread.py), the low-GMIN cross-check (lowgmin.py), the runner of the logic benches (logic.py) and the stock-flow bench (flow.py) |
+| tools/ | The array's drawing script (draw_array.py), netlist and state generators, the low-GMIN model build and the runners of the runs outside CI (crossings.py, read_spread.py, model_record.py) and the datasheet's plots (plot_datasheet.py) |
 | signoff/ | The configurations, the copies of the locked limits and the pending list |
 | tests/ | Measurement tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | The design review table, the notes on design failures, the simulation options and the array's layout plot |
+| doc/ | The datasheet and its plots, the model, the design review table, the notes on design failures, the simulation options and the array's layout plot |
 
 ## Run time
 
-The recorded CI run of commit 2a1cd63 (`bash .ci/run` in a clean clone, empty HOME, 8 cores) took 100.5 minutes up to the end of `signoff run signoff/wenkeep.toml`, which ended SIGNOFF FAIL, because the void mismatch sample was not yet on the pending list, so make stopped before the array's configuration. The array's configuration of the same commit was run on its own in a second clean clone, side by side with the end of the first. Core-minutes are the elapsed times of the runs added up (every run is one ngspice thread); the first 30 minutes of the run shared the machine with two other simulations, so the figures are upper bounds.
+`make signoff` starts both configurations together at one priority, the array's with five runs and the macro's with three runs a core, because signoff starts runs in the order of the rows and a narrower pool left the host-sleep, power-up and extracted-array runs behind all ten whole-macro runs (doc/failures.md, CI over its 120 minutes). On the idle machine one whole-macro deck took 37.2 ms an iteration, so one CI run needs roughly 900 core-minutes, 112 minutes on 8 cores even without a gap. No CI run with this schedule, or of the present commit, has been completed.
+
+Three clean-clone runs of .ci/run were made in this stop, on 8 cores with nothing else running except during the first 35 minutes of the first (doc/failures.md, CI over its 120 minutes). The run of 2857e2c (both configurations at one priority, chgtol 1e-15 C) was stopped by hand after 85 minutes, once two of its whole-macro runs had stopped with a timestep too small. Its array configuration had ended SIGNOFF PASS after 62 minutes, with 0 bits at every corner of the extracted array. The run of 6a2f978 (twice as many macro runs as cores) was stopped by hand after 52 minutes, when its whole-macro runs had reached a third to a half of their decks. The run of 3111e54 (the array's configuration niced, one macro run a core, chgtol 1e-15 C with 2 fF on each sense output) lost two whole-macro runs to a timestep too small within 50 minutes, so the options and cells went back to those of f133bf4. The present commit, that configuration with the logic and flow benches added, has not been through a whole CI run, and the CI run of f133bf4 did not finish within 120 minutes. The table below is still that of a55c32a.
+
+The recorded CI run of commit a55c32a (`bash .ci/run` in a clean clone, empty HOME, 8 cores) took 90 minutes and ended with exit code 0. Both configurations ran side by side, the array's niced, so the machine carried about 15 runnable simulations on 8 cores for most of the first hour. Core-minutes are the elapsed times of the runs added up (every run is one ngspice thread), so on that loaded machine they are upper bounds, most of all for the niced array runs, which took 18 to 32 minutes each when run alone beside one or two other simulations.
 
 | Bench | Runs | Core-minutes | Longest run (minutes) |
 |---|---|---|---|
-| macro | 10 | 408.9 | 46.3 |
-| trim | 25 | 124.0 | 9.1 |
-| host_sleep | 2 | 57.9 | 29.8 |
-| powerup | 2 | 19.9 | 11.1 |
-| retention | 40 | 17.9 | 1.3 |
-| power | 1 | 11.5 | 11.5 |
-| standby | 2 | 1.8 | 0.9 |
+| macro | 10 | 330.5 | 37.4 |
+| trim | 25 | 106.5 | 8.0 |
+| host_sleep | 2 | 46.1 | 24.1 |
+| powerup | 2 | 18.6 | 9.5 |
+| retention | 40 | 16.6 | 1.2 |
+| read_spread | 3 | 14.2 | 5.5 |
+| power | 1 | 9.5 | 9.5 |
+| standby | 2 | 1.4 | 0.7 |
 | boost | 1 | 0.1 | 0.1 |
-| array_pattern | 5 | 120.3 | 28.5 |
+| array_pattern | 5 | 385.1 | 79.9 |
 | low-GMIN cross-check | 18 | about 4 | under 1 |
 
-The sum, about 766 core-minutes, is more than three times the budget of 220 core-minutes, and every macro and host-sleep run is longer than the 20 minutes allowed to one run. The whole macro costs about 75 s of one core for each 1 us cycle at the options of doc/simulation_options.md, so the 10 pattern runs of 32 cycles alone need about 400 core-minutes. Since this run, make check starts both configurations together, the array's niced so that it fills the cores that the other leaves idle, which is expected to bring the wall time near 100 minutes on 8 cores. A machine with 2 cores cannot run this CI within its 120 minutes. The row ci_budget in signoff/pending stays open until the macro runs are cheaper.
+The sum, about 930 core-minutes as measured here and still several times the budget of 220 core-minutes even with the array's runs at their unloaded length (about 650), does not fit, and every macro, host-sleep and array run is longer than the 20 minutes allowed to one run. The kit's PSP evaluation of about 3,900 devices sets the cost of the whole macro at 50 s to 55 s of one core for each 1 us cycle at the options of doc/simulation_options.md, so the 10 pattern runs of 32 cycles alone need about 300 core-minutes, and a cheaper charge tolerance stopped a run (doc/failures.md). A machine with 2 cores cannot run this CI within its 120 minutes. The row ci_budget in signoff/pending stays open until the whole-macro runs are fewer or cheaper.

@@ -78,8 +78,73 @@ The power-up bench first started from the operating point with every supply at 0
 
 ## Trip ramp too narrow for one mismatch sample
 
-In the recorded CI run, mismatch sample 20 of the slow die gave no trim figure. The sense inverter of its column 0 trips above 0.65 VDD at 1.08 V, 0 C (its output had fallen only to 0.61 V when the forced read bitline reached 0.70 V at the end of the ramp), so the trip measure found no crossing and the run was void. The other 19 samples and the five corners trip inside the ramp. Not fixed yet: the ramp has to cover a wider range, and to stay slow against the sense inverter it needs a longer high phase of CLK, during which the output latch stays closed.
+In the recorded CI run, mismatch sample 20 of the slow die gave no trim figure. The sense inverter of its column 0 trips above 0.65 VDD at 1.08 V, 0 C (its output had fallen only to 0.61 V when the forced read bitline reached 0.70 V at the end of the ramp), so the trip measure found no crossing and the run was void. The other 19 samples and the five corners trip inside the ramp. The ramp now runs from 0.30 VDD to 0.85 VDD at the same slope (0.25 VDD in 360 ns, from 400 ns to 1,192 ns), and CLK, and so SAE, stays high until 1,300 ns in the trip deck alone, so the output latch's master stays closed over the whole ramp. Rerun of sample 20 alone at the slow corner (schematic, trim bench): trips of 0.706 V and 0.675 V at 1.08 V, 0 C (0.653 VDD and 0.625 VDD), trim code 2, and a margin after trim of 338 mV. The slow corner without mismatch gave the same code and 362 mV, with its trips at 0.626 VDD.
 
-## Extracted cell not written 0 at fast_n_slow_p
+## Word-line coupling lifted a fresh 0 in the extracted cell at fast_n_slow_p
 
-In the extracted-array pattern at fast_n_slow_p, no trim code passed the search at 27 C and 1.2 V, and every one of the 16 reads returned all ones. In the search's read of a cell just written 0, the read bitline fell from 1.2 V to 0.04 V within 60 ns, as for a held 1, so the write of 0 had not flipped the extracted cell. The schematic cell writes and reads correctly at the same corner in every macro run. The corner pairs slow pMOS access devices, which pass a weak 0, with fast DLS devices, and the extracted cell adds about 3 fF of wiring on each storage node and has smaller shared p+ drains than the schematic assumes. Not fixed yet: the write at fast_n_slow_p has to be checked on the extracted cell alone, and the access devices or the write time sized for it.
+In the extracted-array pattern at fast_n_slow_p, no trim code passed the search at 27 C and 1.2 V, and every read returned ones. The cell had in fact flipped. In a deck of the extracted bitcell alone with the macro's write edges, the access device left q at 0.63 V, as in the schematic cell (0.62 V). Wiring that the schematic does not have then lifted it. The closing edge of WWL raised it to 0.71 V (schematic 0.65 V), and the rising edge of RWL raised it to 0.78 V during the read (schematic 0.67 V). The data device then drew 1.30 uA from RBL, against 0.34 uA in the schematic cell and 3.3 uA for a settled 1.
+
+The extraction gave 0.16 fF from q and 0.23 fF from qb to WWL, mostly from the access gate's contact and vias beside the q column, and 0.25 fF from q to RWL, from the RWL track 0.3 um beside the q track and the RWL gate beside the data gate. With these couplings moved to ground the read current fell to 0.29 uA. The smaller shared p+ drains changed it by 3 %.
+
+The drawing now contacts the access gate below the write-bitline column and runs RWL below the footer wells, with its gate reached on metal2. The equaliser sits between the RWL and data gates. The couplings are now 0.10 fF (q to WWL), 0.17 fF (qb to WWL) and 0.06 fF (q to RWL). The fresh 0 reads at 0.71 V with 0.60 uA at 27 C and 0.31 uA at 0 C, 1.08 V (0.86 uA before, 0.16 uA in the schematic). In single-corner runs of the array configuration's pattern bench (extracted array, no mismatch), it gives 0 bit errors at fast_n_slow_p (trim code 2), typical (code 3) and slow (code 5, read access 91.8 ns). RWL wiring grew from 20.0 fF to 26.4 fF a row, and the estimated line loads of the macro configuration follow the new extraction.
+
+## CI over its budget, three attempts
+
+The recorded CI run spent about 930 core-minutes against a budget of 220, and each macro run took more than the 20 minutes allowed to one run. Matrix loading, the kit's PSP evaluation of about 3,900 devices, takes about 93 % of a whole-macro transient at 28 ms to 32 ms an iteration, and a cycle costs about 1,730 iterations at typical and 1,800 at fast_n_slow_p, 50 s to 55 s of one core. The locked rows ask for 320 whole-macro cycles (five corners, two patterns of 32 cycles) and 80 cycles of the extracted array, which alone come to about 400 core-minutes at that cost, so the budget is out of reach with the kit's PSP and these rows. Three attempts were recorded.
+
+Attempt 1, chgtol 3e-16 C. On a 4-cycle deck of the whole macro it kept read access within 0.1 % and the read-0 margin within 2 mV of a tight reference at typical and fast_n_slow_p with 15 % fewer iterations (doc/simulation_options.md, Whole macro), but the full macro bench at fast_n_slow_p, pattern 1, then stopped with a timestep too small 21 ns into the first read after the sleep, where the bitlines of settled held ones fall slowly through the sense trip and one step carried the sense outputs from 0.1 V to 0.53 V.
+
+Attempt 2, chgtol 1e-15 C. The full macro bench at fast_n_slow_p, pattern 1 (`signoff sim signoff/wenkeep.toml macro --corner fast_n_slow_p --samples 0 --at pattern=1`, schematic, chgtol changed in a copy of the project) ran through with 0 bit errors and trim code 1. Its reads-after-sleep deck was then run twice side by side on the same machine, at chgtol 1e-16 and 1e-15: 41,146 and 28,998 Newton iterations (7,837 and 4,552 accepted points), 1,994 s and 1,445 s, read access 39.40 ns and 39.97 ns (1.5 % apart), and no bit error in either. That is a 30 % saving, which would leave the run near 700 core-minutes, and it sits at the swing of the smallest nodes (doc/simulation_options.md), so it stays out of the benches until every bench has run at every corner and sample with it. Two later CI runs with it stopped two whole-macro runs each where the sense outputs resolve, the second with 2 fF of wire on each sense output, so it stays out of the benches (CI over its 120 minutes, below).
+
+Attempt 3, cheaper decks around the whole macro. The trim search, which every macro, host-sleep, extracted-array, trim and read-spread run repeats for itself, now takes each sense trip from a DC sweep of the sense inverters alone, 11 s to 20 s on a loaded machine against 18 s to 29 s for the 1.2 us ramp, and the read-spread copies run in their own deck driven by the recorded sense path. This saves about 10 s a search, a few core-minutes a run of CI.
+
+Not fixed: the row ci_budget stays open with the figures of the latest CI run in the README.
+
+## Search at code 0 decided by a race at the typical corner
+
+At the typical corner the first read at trim code 0 has its read bitline at about 0.41 V at SAE, 18 ns after CLK, well below the trip, but the sense output is still rising when SAE closes the latch. With chgtol 3e-16 and a 100 ns maximum step the latch captured 0 and the search returned code 2; with the bench's options and with the reference (gear, reltol 1e-4, 1 ns maximum step) it captured 1 and the search returned code 1. The margin at SAE is taken on the bitline, so it does not show this race, while the latch check does. Not fixed yet: it belongs with the re-centring of the trimmed delay and a replica that tracks a settled held 1 (row replica_tracking).
+
+## Ramp trip of the trim bench above the DC trip
+
+The read-spread bench finds each sense inverter's trip with a DC sweep, and at slow, 0 C, without mismatch, that gives 0.567 V (52.5 % of VDD), while the forced ramp of the trim bench gives 0.676 V and a faster ramp 0.658 V. Near its trip both devices of the sense inverter are in subthreshold, so its output moves at nanoamperes into femtofarads and lags the ramp. The trim bench's read-1 margins are therefore overstated and its read-0 margins understated by about 0.1 V, and sample 20 of the slow die, whose trip left the first ramp, was this lag together with mismatch. The margins of the trim bench stay above the 100 mV limit with either trip (362 mV at slow, its worst read a read 0), but the two benches measure against different trips. Fixed: both benches now take their trips from one DC deck, which keeps the sense inverters alone and puts an idle device in place of every other device, in the same order with the same sizes, so that each draws the same mismatch as in the reads. The CLK high phase that held the latch closed over the ramp is gone with it. Single-corner trim runs (schematic, no mismatch) gave the same codes as before (2, 2, 1, 2 and 1 at typical, slow, fast, slow_n_fast_p and fast_n_slow_p), trips of 50.1 % to 54.9 % of VDD and margins after trim of 477.9, 470.4, 507.3, 480.9 and 390.6 mV, the worst read a read 0 at every corner. In the 20 mismatch samples of the slow die the codes were 2 to 4 (2 in eight samples, 3 in ten and 4 in two) and the margin after trim 280.2 mV to 449.5 mV, against 187.4 mV at worst with the ramp. In sample 20, the column whose ramp trip was the higher (0.706 V against 0.675 V) also has the higher DC trip (0.582 V against 0.569 V), as it should when both decks draw the same mismatch.
+
+## Held 1 not latched at 0 C without the guard step
+
+In the read-spread bench at slow, on the seed-1 die, 3 of 30 copies latched 0 for a settled held 1 at trim code 2, the first passing code of the search. Their bitlines had crossed the DC trip 10 ns to 14 ns before SAE and were 178 mV to 252 mV below it at SAE, while a copy that latched right had crossed 24 ns before SAE. At code 3, the code that the search returns with its guard step, none of the 30 failed. The guard step is what covers the weak held 1 at 0 C (design review, M3).
+
+## Read-spread record of 200 copies did not finish
+
+One run of the read-spread bench with 200 column copies in the deck of the sense path had not finished its transient after 55 minutes at slow and slow_n_fast_p. The sense path now runs once at the trimmed code, and its word lines, write bitlines, SAE and precharge, recorded as PWL sources within 1 mV, drive the copies in groups of 30, each group with a seed of its own. The recording keeps only the points that its tolerance needs, because every PWL point is a breakpoint: the full recording took a group of 30 copies to 5,818 time points and 285 s, the reduced one to 2,191 points and 128 s, with every margin within 3.3 mV of the full recording (slow, schematic). The 200-copy record (doc/read_spread.md) then took 16 to 20 minutes a corner.
+
+## Trim search refused the periphery's inline comments
+
+The first CI run with the DC trip deck voided every run of the extracted-array pattern: the deck's reader of the netlist took `leakage` from the inline comment `$ minimum, leakage` of a control gate as the name of a subcircuit. In the macro's configuration signoff hands over the periphery without its comments, but the array's configuration includes it from cells/ as written. The reader now drops everything after `$` or `;`, and at typical, 27 C, 1.2 V the array configuration's netlist gives the same trips as the macro's (0.6296 V in both columns).
+
+## CI over its 120 minutes
+
+The CI run of commit f133bf4 was stopped at CI's limit of 120 minutes, before the sign-off had finished. The Makefile ran the array's configuration niced beside the macro's, so its five extracted-array runs got a core only when the macro's runs left one idle, and at chgtol 1e-16 C the macro's configuration kept every core busy for too long. Three changes were run in clean clones of this stop:
+
+- 2857e2c: both configurations at one priority and chgtol 1e-15 C. The array's configuration ended SIGNOFF PASS after 62 minutes, but about 14 simulations shared the 8 cores for the first hour, the macro's eight-run pool was held by eight whole-macro runs for over an hour, and two of them stopped with a timestep too small (doc/simulation_options.md, chgtol 1e-15 C through whole CI runs). The run was stopped by hand after 85 minutes.
+- 6a2f978: 2 fF of wire on each sense output, chgtol 1e-15 C, and the macro's configuration with twice as many runs as cores, so that all ten whole-macro runs started at once. With about 21 simulations on 8 cores every run slowed by more than the extra runs account for: after 52 minutes the whole-macro runs of pattern 0 had reached 10 us to 17 us of their 32 us, and the extracted-array runs had not finished their searches. The run was stopped by hand, because it would not have ended within 120 minutes, and no run had failed by then.
+- 3111e54: the array's configuration niced again and the macro's with one run a core, with the sense wire and chgtol 1e-15 C. Two whole-macro runs stopped with a timestep too small in their reads after sleep, so chgtol 1e-15 C was given up.
+
+Not fixed: the benches, the cells and the options are back as they were at f133bf4, with the array's configuration niced, and at that charge tolerance a clean-clone run of the whole sign-off is not expected to end within 120 minutes on this machine. The low-GMIN cross-check now runs its simulations on every core instead of two.
+
+The machine was measured again before the schedule was changed. The first 1.5 us of the reads-after-sleep deck of fast_n_slow_p, pattern 1 (schematic), alone on the idle machine, took 37.2 ms of matrix loading for each Newton iteration, against 28 ms to 32 ms measured a day earlier. The first 0.6 us of the same deck run as eight copies at once took 39 ms to 42 ms an iteration in each copy, and as sixteen copies at once 2.3 times as long as with eight, so sharing the 8 cores among twice as many runs loses about an eighth of their throughput. signoff starts the runs of a configuration in the order of its rows, and the rows put the ten whole-macro runs first and the host-sleep and power-up runs, 24 and 10 minutes each, last. With a pool of one run a core, two whole-macro runs started only when the first eight ended, the host-sleep runs after them, and the niced extracted-array runs after everything, which leaves a critical path of about twice a whole-macro run plus an extracted-array run. The Makefile now starts both configurations at one priority, with five runs for the array's and three runs a core for the macro's, so that every run starts within the first minutes and the cores are shared until the end. At the speed measured then, the runs of one CI add up to roughly 900 core-minutes, 112 minutes on 8 cores even if they were packed without a gap, so the schedule alone cannot bring the run within 120 minutes with margin on this machine. The README gives the run time of the CI run with this schedule.
+
+## Trim search not re-centred at the typical corner
+
+The trim search at typical, 27 C, 1.2 V fails code 0 and passes code 1, so the code it returns is 2 of 0 to 7 (design review, C3). Two changes of the sense path were simulated at typical on the sense-path deck of the trim bench (schematic, chgtol 1e-15 C, the settled held 1 at 0.848 V), reading SAE 50 % after CLK 50 % and the latch after the first read:
+
+| Sense path | SAE at code 0 (ns) | code 1 (ns) | code 2 (ns) | First passing code |
+|---|---|---|---|---|
+| as built: one discharging replica port, delay unit of inverters at l = 1.6 um | 18.25 | 24.36 | 29.48 | 1 |
+| four discharging replica ports | 16.01 | 22.09 | | 1 |
+| delay unit at l = 0.8 um | 18.25 | 19.79 | 21.22 | 1 |
+
+Four times the replica's discharge current moves SAE at code 0 only 2.2 ns earlier, because the replica row's word line already takes 7.9 ns from CLK and the delay's selection gates add their own; the shorter unit shrinks the step from about 6 ns to about 1.5 ns but code 1 still passes. The read that the search waits for needs SAE between 18.3 ns and 19.8 ns, 0 ns to 1.6 ns after SAE at code 0. To stop the search near the middle, code 3 or 4 at typical, the step would have to be under about 1 ns even with the faster replica, and then the eight codes span about 7 ns, while the 20 mismatch samples of the slow die put their first passing codes at 1 to 3, a spread of two steps of the unit as built, 12 ns or more at 27 C (codes 2 to 4 returned). The three trim bits of the specification cannot cover both. Not fixed: the row replica_tracking stays pending with these figures; the sense path is unchanged.
+
+
+## Whole-macro standby of the model bench at slow
+
+The model bench first ran its whole-macro standby transient at every corner. At slow, 0 C, that deck was still in its operating point after 22 minutes and the run was stopped; at slow_n_fast_p it took 7 of the bench's 10 minutes. Only the typical and fast corners carry standby rows, so the bench now runs that transient there alone and prints the model's standby by itself at the cold corners. The slow corner then ran in 55 s with 3.21 % access error (doc/model.md). Why the operating point at slow takes so long has not been found.

@@ -13,17 +13,17 @@ Leakage-speed runs (the sleep of the macro bench and the settled-level run of th
 
 Three settings together stopped runs near the rising edge of SAE and at the flip of an output latch. Each stop began with one accepted step that spanned a regenerative event, a latch or a chain of gates switching after a slow ramp, and the run could not recover from the state at its end.
 
-The first is the charge tolerance of the truncation-error control. ngspice bounds the local error of each charge by the larger of reltol times the charge and chgtol, 1e-14 C by default. A minimum-size node of this macro swings 1 fF to 5 fF by about 1.2 V, 1e-15 C to 6e-15 C, so the default is larger than the whole swing and the step control cannot see such a node switch. Steps then grow towards the maximum step while a slow node ramps, and one step can span a whole switching cascade. In a stopped run at the typical corner, one accepted step of 4.4 ns, 331 ns to 335 ns after a read began, took the last stage of the trimmed delay, SAEB, SAE and both output latches through their transitions. chgtol at 1e-16 C, a tenth of the smallest swing, lets every switching node limit the step.
+The first is the charge tolerance of the truncation-error control. ngspice bounds the local error of each charge by the larger of reltol times the charge and chgtol, 1e-14 C by default. A minimum-size node of this macro swings 1 fF to 5 fF by about 1.2 V, 1e-15 C to 6e-15 C, so the default is larger than the whole swing and the step control cannot see such a node switch. Steps then grow towards the maximum step while a slow node ramps, and one step can span a whole switching cascade. In a stopped run at the typical corner, one accepted step of 4.4 ns, 331 ns to 335 ns after a read began, took the last stage of the trimmed delay, SAEB, SAE and both output latches through their transitions. chgtol at 1e-16 C, a tenth of the smallest swing, lets every switching node limit the step. At 3e-16 C the whole macro stopped in the reads after sleep (see Whole macro).
 
 The second is the absolute current tolerance of the Newton iteration. The first cut ran at abstol 1e-14 A. Once a step fails and is cut, each capacitance adds C/h to its node, so at a step of 1e-19 s a 20 fF node carries 2e5 S, and rounding of the node voltage alone (about 1e-16 V) gives 2e-11 A of current noise, far above 1e-14 A. The test can then never be met, every cut makes it worse, and ngspice stops with a timestep too small. Every such stop named the CLK pin as the node in trouble, although CLK was static at the time. abstol at the ngspice default of 1e-12 A removes that spiral. The smallest currents that an active bench measures are the subthreshold discharge of a read-0 bitline, nanoamperes, which 1e-12 A still resolves.
 
-The third is the maximum step. The trip ramp of the trim bench (a read bitline forced from 0.40 VDD to 0.65 VDD over 2 us) stopped at fast_n_slow_p, 0 C, 1.08 V even with the two changes above: the steps doubled from 2 ns to 91 ns while the sense inverter's output fell slowly, and the last of them carried it from 0.86 V to 0.56 V, into the flip of the output latch. A maximum step of 20 ns keeps such a ramp sampled finely enough for the error estimate to see it turn. trtol at 1 or 2 instead of its default of 7 cured the same deck at about twice the points of the sense path, and the smaller maximum step at a tenth more.
+The third is the maximum step. The trip ramp of the trim bench (a read bitline forced from 0.40 VDD to 0.65 VDD over 2 us) stopped at fast_n_slow_p, 0 C, 1.08 V even with the two changes above: the steps doubled from 2 ns to 91 ns while the sense inverter's output fell slowly, and the last of them carried it from 0.86 V to 0.56 V, into the flip of the output latch. A maximum step of 20 ns keeps such a ramp sampled finely enough for the error estimate to see it turn. The trim bench has since replaced that ramp with a DC sweep of the sense inverters, because the inverter's output lagged the ramp by about 0.1 V at slow, 0 C (doc/failures.md), but the supply staircase of the power-up bench and the slowly falling bitlines of settled held ones still ask for the same cap. trtol at 1 or 2 instead of its default of 7 cured the same deck at about twice the points of the sense path, and the smaller maximum step at a tenth more.
 
 No change alone was enough. With abstol 1e-12 and the default chgtol, the sense path stopped at both corners below. With chgtol 1e-16 and abstol 1e-14, it went through the reads but the trip ramp stopped. Every input pin also carries 20 fF of routed wire, as a real pin does, but that did not remove the stop on its own.
 
-## Comparison
+## Sense path
 
-Sense path (wenkeep/trim.py) at trim code 3: a read of a settled held 1, a write of 0 and a read of that fresh 0. The read-0 margin is taken against a fixed trip of 0.55 VDD for this comparison, so it differs from the bench's own figure. Schematic simulations, run side by side with other work on the same machine, so the seconds are only a guide.
+Sense path of the trim bench at trim code 3: a read of a settled held 1, a write of 0 and a read of that fresh 0. The read-0 margin is taken against a fixed trip of 0.55 VDD for this comparison, so it differs from the bench's own figure. Schematic simulations, run side by side with other work on the same machine, so the seconds are only a guide.
 
 | Options, maximum step | typical, 27 C, 1.2 V: points | SAE delay (ns) | read-0 margin (mV) | fast_n_slow_p, 0 C, 1.08 V: points | SAE delay (ns) | read-0 margin (mV) |
 |---|---|---|---|---|---|---|
@@ -37,3 +37,71 @@ Sense path (wenkeep/trim.py) at trim code 3: a read of a settled held 1, a write
 | trap, reltol 1e-3, abstol 1e-12, default chgtol, 100 ns | stopped | | | stopped | | |
 
 The chosen options keep the SAE delay within 0.5 % and the read-0 margin within 2 mV of the reference, with under a third of its points. On the previous sense path (16 sense cells, first-cut wire estimates) gear at reltol 1e-3 with chgtol 1e-16 moved the read-0 margin by 17 mV at fast_n_slow_p against 3.4 mV for trap, because gear damps the slow discharge of a read-0 bitline, so trap was kept. chgtol 1e-15 is cheaper and passed here, but it sits at the swing of the smallest nodes, the blind spot described above.
+
+## Whole macro
+
+A whole-macro deck spends nearly all of its time evaluating the PSP models of its 3,900 devices. A 4-cycle deck of the macro bench (writes to addresses 0 and 1, then reads of both, every write flipping every cell, trim code 1) at the typical corner and chgtol 1e-16 took 1,422 accepted and 472 rejected time points and 6,925 Newton iterations, and matrix loading took 195 s of its 210 s transient, about 28 ms an iteration with other simulations on the machine. A write cycle took about 240 accepted points and a read about 470.
+
+The points sit in bursts at the switching events, at 30 ps to 200 ps a step. The largest second difference among the saved node voltages of a deck that saved every node names what limits the step in each burst:
+
+| Window after the cycle starts | Points, write | Points, read | Nodes that switch |
+|---|---|---|---|
+| 0 ns to 20 ns | 12 to 31 | 26 to 28 | input gating, decoder and write drivers after the address and data change |
+| 300 ns to 312 ns (CLK rises) | 66 to 67 | 81 to 82 | control gates, the level shifters of the selected and replica row drivers |
+| 312 ns to 350 ns | 10 to 11 | 127 to 132 | replica row, detector, trimmed delay, SAE and the 16 output latches |
+| 800 ns to 812 ns (CLK falls) | 71 | 65 to 66 | control gates, precharge, row drivers closing |
+| 812 ns to 860 ns | 16 | 105 | reset of the trimmed delay line, one long-channel stage after the other |
+| the rest of the cycle | 54 to 57 | 53 to 64 | none, held at the maximum step |
+
+Most rejected points are truncation-error rejections after the step has doubled. Only 25 of the 1,420 steps between accepted points were less than a fifth of the step before, as the eightfold cut after a Newton iteration that did not converge leaves them.
+
+The tables give the same deck at both corners against a reference at gear, reltol 1e-4, abstol 1e-12, chgtol 1e-16 and a 1 ns maximum step. Every run is a schematic simulation with abstol 1e-12, and the iterations count both accepted and rejected points. Read access is the slowest clock-to-Q of the bits that change. The SAE delay runs from the CLK edge to SAE at VDD/2 in each read. The read-0 margin is the lowest read bitline of the eight columns that hold 0, taken at SAE against a fixed trip of 0.55 VDD, as in the sense-path table. The read-1 bitlines were fully discharged at SAE in every run, so the read-1 margin was the whole trip voltage (660 mV at typical, 594 mV at fast_n_slow_p) and does not tell the options apart. Seconds are those of a machine shared with up to three other simulations, so the iterations are the better measure of cost.
+
+Typical, 27 C, 1.2 V:
+
+| Options, maximum step | Accepted points (rejected) | Newton iterations | Transient (s) | Read access (ns) | SAE delay (ns) | Read-0 margin (mV) |
+|---|---|---|---|---|---|---|
+| gear, reltol 1e-4, chgtol 1e-16, 1 ns (reference) | 8,836 (2,124) | 30,662 | 968 | 28.31 | 23.83, 23.83 | 471.4, 471.5 |
+| trap, reltol 1e-3, chgtol 1e-16, 20 ns (chosen) | 1,422 (472) | 6,925 | 210 | 28.29 | 23.83, 23.78 | 470.9, 471.4 |
+| trap, reltol 1e-3, chgtol 1e-16, 100 ns | 1,293 (474) | 6,672 | 216 | 28.36 | 23.87, 23.80 | 469.4, 470.5 |
+| trap, reltol 1e-3, chgtol 1e-16, vntol 1e-4, 100 ns | 1,299 (471) | 6,261 | 211 | 28.28 | 23.81, 23.72 | 469.5, 470.4 |
+| trap, reltol 1e-3, chgtol 1e-16, trtol 14, 100 ns | 845 (259) | 4,662 | 153 | 28.94 | 24.28, 23.95 | 468.9, 470.5 |
+| trap, reltol 1e-3, chgtol 3e-16, 20 ns | 1,169 (351) | 5,871 | 194 | 28.32 | 23.81, 23.88 | 471.1, 470.9 |
+| trap, reltol 1e-3, chgtol 3e-16, 100 ns | 1,021 (358) | 5,467 | 174 | 28.32 | 23.77, 23.83 | 470.4, 471.2 |
+| trap, reltol 1e-3, chgtol 5e-16, 100 ns | 909 (343) | 5,183 | 170 | 28.41 | 23.94, 23.70 | 470.7, 472.2 |
+| trap, reltol 1e-3, chgtol 1e-15, 100 ns | 764 (248) | 4,515 | 142 | 28.64 | 24.15, 24.01 | 470.1, 470.8 |
+| gear, reltol 1e-3, chgtol 1e-16, 100 ns | stopped by hand at 3.33 us | | | | | |
+
+The gear run at reltol 1e-3 had taken 1,436 accepted points in its first three cycles, 1.7 times as many as trap with the same tolerances, when it was stopped.
+
+Fast_n_slow_p, 0 C, 1.08 V:
+
+| Options, maximum step | Accepted points (rejected) | Newton iterations | Transient (s) | Read access (ns) | SAE delay (ns) | Read-0 margin (mV) |
+|---|---|---|---|---|---|---|
+| gear, reltol 1e-4, chgtol 1e-16, 1 ns (reference) | 8,926 (2,158) | 31,278 | 1,016 | 39.37 | 32.23, 32.23 | 353.7, 353.8 |
+| trap, reltol 1e-3, chgtol 1e-16, 20 ns (chosen) | 1,473 (498) | 7,209 | 227 | 39.16 | 32.10, 32.09 | 354.2, 354.2 |
+| trap, reltol 1e-3, chgtol 3e-16, 20 ns | 1,174 (391) | 6,134 | 231 | 39.41 | 32.43, 32.28 | 352.0, 352.9 |
+| trap, reltol 1e-3, chgtol 3e-16, 100 ns | 1,051 (402) | 5,842 | 181 | 39.28 | 32.49, 32.21 | 353.4, 354.8 |
+| trap, reltol 1e-3, chgtol 1e-15, 100 ns | 779 (250) | 4,764 | 170 | 39.61 | 32.71, 32.45 | 351.6, 353.4 |
+
+No run of the 4-cycle deck stopped with a timestep too small, and every run that finished read back every bit with no row-select error. trtol 14 moved the read access by 2.2 % at typical, beyond the 2 % allowed. vntol saved 6 % of the iterations and no points, and xmu 0.49 (chgtol 3e-16, 20 ns, typical) changed nothing (5,879 iterations). The 100 ns maximum step saves about 7 % of the iterations, but the supply staircase of the power-up bench needs 20 ns, and one cap is kept for every active deck.
+
+chgtol 3e-16 C held the read access within 0.1 %, the SAE delay within 0.7 % and the read-0 margin within 2 mV of the reference at both corners on this deck, with 15 % fewer iterations. It then stopped the full macro bench at fast_n_slow_p, pattern 1, in the first read after the sleep: timestep too small at 321.13 ns of the reads deck (21 ns after CLK rose), with ngspice naming the CLK pin. With a held 1 that has settled through the sleep, the read bitlines of the eight columns that hold 1 fall slowly through the sense trip (0.33 V to 0.27 V over the last accepted step), and the steps grew from 0.34 ns to 1.11 ns while the sense outputs (so) started to rise. The last step carried them from 0.1 V to 0.53 V, and the next one never converged. The same deck at chgtol 1e-16 took steps of 0.8 ns to 1.0 ns across the same edge and ran through, and so did chgtol 3e-16 with 2 fF of wire added on each so node, which was a check of the cause and is not in the netlist. The 4-cycle deck reads freshly written cells, whose bitlines fall fast, so it cannot qualify a tolerance alone, and a candidate must also run the reads after sleep at fast_n_slow_p. chgtol stays at 1e-16 C. chgtol 1e-15 C, which needs about a fifth fewer iterations again on the 4-cycle deck, then ran the same macro bench through with 0 bit errors. Its reads deck, run side by side with a copy at 1e-16 C on the same machine, took 28,998 iterations and 4,552 accepted points against 41,146 and 7,837, 1,445 s against 1,994 s, and read access of 39.97 ns against 39.40 ns (1.5 %). It is the next candidate, but it has not yet run every bench at every corner and sample, and a run that stops voids its row, so the benches keep 1e-16 C.
+
+At the chosen options a write cycle takes about 240 accepted points and a read about 470, and a cycle of the 4-cycle deck costs 1,730 Newton iterations on average at typical and 1,800 at fast_n_slow_p. At 28 ms to 32 ms an iteration that is about 50 s to 55 s of one core a cycle. The kit's PSP evaluation sets that cost, so even the 15 % of chgtol 3e-16 would leave the 320 whole-macro cycles of the macro bench (five corners, two patterns of 32 cycles) near 240 core-minutes.
+
+The full macro bench at fast_n_slow_p, pattern 1, with the chosen options (`signoff sim signoff/wenkeep.toml macro --corner fast_n_slow_p --samples 0 --at pattern=1`, schematic) gave 0 bit errors and 39.39 ns read access at trim code 1 in 35.3 minutes on a machine shared with several other simulations: 87 s for the search, 11.3 minutes for the 16 writes, under a minute for the sleep and its operating points and 21.5 minutes for the 16 reads. The same run at chgtol 3e-16 stopped as described above after 15.0 minutes.
+
+## Cost of the other parts of a run
+
+The trim search at 27 C and 1.2 V, which every macro and host-sleep run repeats for itself, took 86 s at the typical corner (chgtol 3e-16, 100 ns maximum step): 0.3 s for the settled level of a held 1, 18 s for the sense trip and 32 s and 35 s for the reads at codes 0 and 1 (1,068 and 1,106 time points of the sense path), giving code 2. With chgtol 3e-16 at a 100 ns maximum step the latch of the first read at code 0 captured 0 although the read bitline was at 0.407 V at SAE (18.0 ns after CLK), so code 0 failed. With the chosen options, in the host-sleep run at typical, the same read captured 1 (0.406 V at 18.1 ns), code 0 passed and the search took 71 s. The reference options (gear, reltol 1e-4, abstol 1e-12, chgtol 1e-16, 1 ns maximum step, typical, first read only) also captured 1, with the bitline at 0.406 V at SAE (18.2 ns), so chgtol 3e-16 at 100 ns got this read wrong. The search's decision at code 0 turns on a race between the sense output and SAE that the tolerances move. The operating point of the periphery takes 5 s to 8 s, and reading and expanding the whole-macro netlist about 15 s for each deck.
+
+In the host-sleep bench the glitch deck's cost follows the number of distinct edge instants, not its length. With 6 toggles on each of the 25 glitching pins between 200 ns and 1 us at chgtol 3e-16 and a 100 ns maximum step (typical), a 10 ns grid took 1,306 time points and 3,447 iterations, and a 40 ns grid, on which about seven pins switch at each instant, took 462 points and 1,248 iterations. Both left every word line closed and every cell holding its word. The float deck took 45 points, and its supply current averaged 0.025 nA at typical. The whole bench at typical with the chosen options (`signoff sim signoff/wenkeep.toml host_sleep --corner typical --samples 0`, schematic) gave 0 bit errors, 0.02493 nA floating and 28.37 ns read access at trim code 1, in 24.0 minutes on a machine shared with several other simulations: 71 s for the search, 77 s for the glitch deck, 40 s for the float deck and 20.8 minutes for the 16 reads, which are most of the bench's cost.
+
+## chgtol 1e-15 C through whole CI runs
+
+chgtol 1e-15 C was put into every active bench for two clean-clone CI runs, because the CI run of f133bf4 had not finished within CI's 120 minutes. In the run of 2857e2c two of the ten whole-macro runs stopped with a timestep too small, both with ngspice naming the CLK pin: slow_n_fast_p, pattern 0, at 18.332 us (32 ns after CLK rose for a read) and typical, pattern 1, at 12.317 us of the reads after sleep (17 ns after CLK rose). Both fall where SAE rises and the sense outputs resolve, the blind spot described above. The other eight runs gave 0 bit errors.
+
+The sense inverter's output carried only its own drains and the latch's input gates, so 2 fF of wire was put on every sense output, as a routed column has. With it the two stopped decks (the same decks from the CI run, cells changed only by the wire) went past the instants of their stops and ran to their ends. In the CI run of 3111e54, with the wire, two other whole-macro runs stopped in the reads after sleep: slow_n_fast_p, pattern 1, at 5.812 us (12 ns after CLK rose) and slow, pattern 1, at 8.346 us (46 ns after CLK rose), again naming CLK. The wire moved the stops and did not remove them, so chgtol 1e-15 C cannot serve the whole macro, and the benches and the sense cell are back as they were at f133bf4.
+
+The saving would have been large. A 2-cycle deck of the reads after sleep at typical (the first two reads of the macro bench's reads deck, every node saved, schematic, without the wire), run side by side at both values on an otherwise idle machine, took 3,494 Newton iterations and 591 accepted points (179 rejected) at 1e-15 C against 5,017 and 976 (354 rejected) at 1e-16 C, 137 s against 203 s of transient. The operating point before the transient took about 60 s in both, almost all of it the first evaluation of the 3,900 PSP instances. The trim bench at typical gave trim code 2 at both values and a margin after trim of 478.5 mV against 477.9 mV.

@@ -1,0 +1,183 @@
+# Wenkeep 256-bit retention SRAM, IHP SG13G2
+
+Wenkeep is a 16-word by 16-bit SRAM hard macro for the always-on domain of a low-power chip. It keeps its data through sleeps of seconds on a standby current of tens of picoamperes at the typical corner, and it runs at 1 MHz from VDD of 1.08 V to 1.32 V between 0 C and 70 C. Every device is a thick-oxide sg13_hv MOSFET, and no standard cell is placed inside the macro.
+
+The bitcell is the 13-transistor dynamic-leakage-suppression (DLS) cell of "A 65nm 16kb SRAM with 131.5pW Leakage at 0.9V for Wireless IoT Sensor Nodes". Two cross-coupled DLS inverters hold the data, two pMOS access devices write it while the write word line is at 0 V and sit in super-cutoff while it idles at VDDH, and a three-device read port leaks the same into its bitline for either value. The sense-enable delay follows a replica column and has a 3-bit trim, set by the host once after power-up.
+
+## Block diagram
+
+```
+            A[3:0] EN WE CLK        TRIM[2:0]
+                 |      |               |
+          +------+--+ +-+--------+  +---+---------+
+          | wk_row_ | | wk_      |  | wk_se_delay |<-- replica detector
+          | decoder | | control  |--+-------------+        ^
+          +----+----+ +-+--+--+--+        | SAE            |
+               | sel[15:0] |  |  PCHB     v                |
+          +----+------+    |  |   +-------------------+ +--+--------+
+          | wk_row_   |    |  +-->| 16 x wk_precharge | | wk_       |
+          | driver x16|    |      | wk_array 16 x 16  | | replica   |
+          | (LS,VDDH) |----+----->| (wk_bitcell)      | | column    |
+          +-----------+ WWL RWL   | 16 x wk_sense     |-+-----------+
+                        RWLB      | 16 x wk_write_drv |
+                                  +---------+---------+
+                                     D[15:0] | Q[15:0]
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | Access while high, precharge and idle while low |
+| EN | input | Enables the access of the current high phase and gates every other input, TRIM included, at its first stage |
+| WE | input | 1 writes, 0 reads |
+| A[3:0] | input | Word address |
+| D[15:0] | input | Write data |
+| Q[15:0] | output | Read data, captured on the rising edge of SAE and held until the next read |
+| TRIM[2:0] | input | Sense-enable delay code, 0 fastest, 7 slowest |
+| VDD | supply | 1.08 V to 1.32 V |
+| VDDH | supply | VDD + 0.3 V, up before VDD and down after it |
+| VSS | supply | Ground |
+
+Inputs are not registered. Every input pin was simulated with 20 fF of wire and a 1 kOhm driver, and every Q pin with a 20 fF load.
+
+## Operation
+
+**Write.** With EN and WE high, CLK high pulls the addressed write word line to 0 V. The write drivers hold WBL = D and WBLB = not D from before the word line opens until the dummy word line of the replica row has closed again, and leave both write bitlines at VDD at every other time.
+
+**Read.** With EN high and WE low, CLK high turns the read-bitline precharge off, lowers RWLB and then raises RWL of the addressed row. Every cell that holds 1 discharges its read bitline, which a skewed inverter senses. The replica column fires on every read, and its detector starts the trimmed delay that raises SAE. Each output latch captures on the rising edge of SAE, and Q holds the word until the next read.
+
+**Sleep.** With EN low every input but EN is gated at its first stage, so the host may stop CLK and let the other pins glitch or float. Both write bitlines rest at VDD and every write word line at VDDH, so a held 1 never faces 0 V through its access device. A held 1 sags from VDD to the level where the leakage of its header and of its node balance, within seconds (Data retention). A read after the sleep needs no wake-up time beyond the setup of EN.
+
+**Trim.** The delay code is found once, at 27 C and 1.2 V, by stepping TRIM from 0 upward. A code passes when a held 1 that has settled in standby and a 0 written one cycle earlier both read right with at least 100 mV between the read bitline and the sense inverter's trip at SAE. The code to use is the first passing code plus one guard step.
+
+**Supplies.** VDDH must rise before VDD and fall after it. With VDDH first every write word line stays closed and every write bitline at VDD while VDD rises. With VDDH late, the power-up bench found all 16 write word lines open and all 16 write bitlines pulled low until VDDH passed about 0.75 V, so the data is undefined after such a power-up, although the first write and read after it were still right (CI run of a55c32a, schematic).
+
+## Timing
+
+| Parameter | Min | Max | Unit | Note |
+|---|---|---|---|---|
+| Clock period | 1,000 | | ns | tested at 1 MHz |
+| CLK high | 500 | | ns | tested |
+| Setup of EN, WE, A, D to CLK rising | 50 | | ns | |
+| Hold of EN, WE, A, D after CLK falling | 200 | | ns | the write drivers drive until the dummy word line has closed |
+| Read access, CLK rising to Q | | 400 | ns | slow, 1.08 V, 0 C, after trim |
+| Sleep entry, EN falling after CLK falling | 200 | | ns | the hold above |
+| Sleep exit, EN rising before CLK rising | 50 | | ns | the setup above |
+
+The sense path of the trim bench at slow, 1.08 V, 0 C shows a read: CLK rises, RWL follows after the control, the decoder and the row driver, the read bitline of a settled held 1 falls through the sense trip, and SAE, timed by the replica row and the trimmed delay, closes the latch. The plot is drawn by tools/plot_datasheet.py from a run of the trim bench that it makes (schematic, trim code 2).
+
+![Reads of the sense path at slow](datasheet_read_slow.png)
+
+## Electrical characteristics
+
+Figures are schematic simulations in ngspice with the kit's PSP models, the array's extracted wiring as capacitors and 20 fF on every pin, except the extracted-array row, which runs the array extracted from its layout inside the schematic periphery. They come from the recorded CI runs of commits a55c32a and dd6bd59, except where another run is named. No figure in this table comes from the model.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| VDD | | 1.08 | 1.2 | 1.32 | V | |
+| VDDH - VDD | | | 0.3 | | V | |
+| Temperature | | 0 | | 70 | C | |
+| Standby current, VDD + VDDH, clock stopped | typical, 1.2 V, 27 C | | 0.025 | 2 (limit) | nA | standby, a55c32a |
+| Standby current, VDD + VDDH, clock stopped | fast, 1.32 V, 70 C | | 3.35 | 150 (limit) | nA | standby, a55c32a |
+| Supply current with every pin but EN floating | typical, 1.2 V, 27 C | | 0.025 | 2 (limit) | nA | host_sleep, a55c32a |
+| Supply current with every pin but EN floating | fast, 1.32 V, 70 C | | 3.34 | 150 (limit) | nA | host_sleep, a55c32a |
+| Average power, a write and a read alternating at 1 MHz | typical, 1.2 V, 27 C | | 1.84 | 10 (limit) | uW | power, a55c32a |
+| Read access, CLK rising to Q, after trim | slow, 1.08 V, 0 C | | 62.7 | 400 (limit) | ns | macro, a55c32a |
+| Read access with the extracted array | slow, 1.08 V, 0 C | | 91.8 | 400 (limit) | ns | array_pattern, a55c32a |
+| Read access, after trim | typical, 1.2 V, 27 C | | 34.0 | | ns | macro, a55c32a |
+| Read access, after trim | fast, 1.32 V, 70 C | | 19.5 | | ns | macro, a55c32a |
+| Read-bitline margin at SAE, worst data, after trim | every corner | 390.6 (limit 100) | | | mV | trim, dd6bd59 |
+| Read margin, mean - 3 sigma of 30 column copies, read 1 of a settled held 1 | slow_n_fast_p, 1.08 V, 0 C, the worst of three corners | 270.0 (limit 100) | | | mV | read_spread, a55c32a |
+| Read margin, mean - 3 sigma of 30 column copies, read 0 written one cycle earlier | fast_n_slow_p, 1.08 V, 0 C, the worst of three corners | 245.4 (limit 100) | | | mV | read_spread, a55c32a |
+| Worst retention voltage of 200 mismatched cells | slow and fast, 0 and 70 C | | | 0.60 (limit 0.6) | V | retention, a55c32a |
+| Minimum VDDH - VDD keeping both values 10 s | fast, 1.32 V, 70 C | | 0, the bottom of the sweep | 0.25 (limit) | V | boost, a55c32a |
+
+At fast_n_slow_p, 0 C, the worst of 200 column copies read a fresh 0 with 7.8 mV of margin, 5.4 sigma below the mean (the 200-copy record of commit eb09b1e, doc/read_spread.md), so a whole die at that corner is near a read error although the 3-sigma row holds.
+
+## Trim codes
+
+The search at 27 C and 1.2 V returned these codes in the trim bench (dd6bd59, schematic). The margin is the worst read-bitline margin at SAE at the corner's own supply and temperature with the code found.
+
+| Corner | First passing code | Code to use | Margin after trim (mV) | Margin at code 3 (mV) |
+|---|---|---|---|---|
+| typical | 1 | 2 | 477.9 | 453.1 |
+| slow | 1 | 2 | 470.4 | 459.5 |
+| fast | 0 | 1 | 507.3 | 438.0 |
+| slow_n_fast_p | 1 | 2 | 480.9 | 479.6 |
+| fast_n_slow_p | 0 | 1 | 390.6 | 283.6 |
+
+Over the 20 fixed-seed mismatch samples of the slow die, trimmed at 27 C and 1.2 V and read at 1.08 V and 0 C, the code to use was 2 in eight samples, 3 in ten and 4 in two, and the worst margin after trim was 280.2 mV. The extracted array needs one to three codes more than the schematic (codes 3, 5, 1, 3 and 2 at the five corners in the same order, array_pattern, a55c32a), because its read bitlines carry the drawn wiring.
+
+The plots of margin, retention voltage and standby are drawn by tools/plot_datasheet.py from the values of `signoff sim` runs of the trim bench (five corners, no mismatch samples), the retention bench (its 40 runs) and the standby bench at 22d38f9, schematic.
+
+![Margin after trim against the trim code, per corner](datasheet_margin.png)
+
+## Data retention
+
+With the kit's PSP build a held 1 falls from VDD to the level where the leakage of its header and of its node balance, within about 7 s, and then stays there: 0.848 V at typical, 27 C, 0.823 V at slow, 0.821 V at slow_n_fast_p and 0.819 V at fast_n_slow_p, 0 C, and 1.224 V at fast, 70 C (trim bench, a55c32a). The trim search reads exactly such a settled 1, and the macro bench reads all 16 words after 10 s with EN low and the clock stopped, so with that build a held 1 reads after a sleep of any length.
+
+The kit's PSP build puts a fixed 1e-15 S across every channel, which props a held 1 up. With the same PSP rebuilt at 1e-21 S and loaded alone (the low-GMIN cross-check, CI run of a55c32a), a held 1 of one cell with both write bitlines at VDD behaves as follows:
+
+| Corner | Held 1 at 0 C | Held 1 at 70 C | Held 0, worst |
+|---|---|---|---|
+| typical | lost, 0.00 V after 52 s | 0.940 V | 0.6 mV |
+| slow | lost, 0.01 V after 71 s | 0.863 V | 4.2 mV |
+| fast | 0.547 V | 1.218 V | 0.5 mV |
+| slow_n_fast_p | lost, 0.00 V after 48 s | 0.960 V | 2.9 mV |
+| fast_n_slow_p | 0.399 V | 0.773 V | 0.5 mV |
+
+A level that settles below a freshly written 0 (0.6 V to 0.8 V) does not read as 1, so with the low-GMIN build a held 1 is not readable after a sleep of about a minute at 0 C at any corner. The model of the held level (make model-record, the decay fitted to one-cell standby runs at 2, 6 and 10 s, outside CI) puts the end of a readable 1, the sense trip plus 100 mV, at these times:
+
+| Corner | Kit's PSP, 0 C | Low-GMIN PSP, 0 C |
+|---|---|---|
+| typical | any sleep (settles at 0.903 V) | 16.4 s |
+| slow | any sleep (0.816 V) | 15.8 s |
+| fast | any sleep (1.007 V) | 23.3 s |
+| slow_n_fast_p | any sleep (0.819 V) | 14.3 s |
+| fast_n_slow_p | any sleep (0.811 V) | 17.6 s |
+
+The one-cell low-GMIN runs themselves crossed the same level at 15 s to 18 s. At 70 C every one-cell run stayed above the trip plus 100 mV through its 100 s with both builds; the model's straight-line extrapolation of the last few millivolts of drift there gives finite times of 1,120 s to 37,400 s at three corners, which are lower bounds and are not promised. These figures come from the model and its one-cell block simulations.
+
+The worst retention voltage of 200 fixed-seed mismatched cells, each level held 10 s with both write bitlines at VDD, is 0.25 V at slow, 0 C, 0.60 V at slow, 70 C, 0.45 V at fast, 0 C and 0.60 V at fast, 70 C (retention, a55c32a). With the low-GMIN build and no mismatch the same deck gives 0.45, 0.50, 0.30 and 0.45 V (a55c32a).
+
+![Worst retention voltage of each sample of 20 cells](datasheet_retention.png)
+
+## Standby current against temperature
+
+The standby current is 0.025 nA at typical, 1.2 V, 27 C and 3.35 nA at fast, 1.32 V, 70 C (standby, schematic, `signoff sim` of the standby bench at 22d38f9, the same figures as the CI run of a55c32a), 0.0016 nA at slow, 1.08 V, 0 C (doc/crossings.md, outside CI). The model sums the leakage of every block, each simulated alone at its standby bias, and at typical, 27 C it gives 0.02516 nA against 0.02517 nA for the whole macro (model bench, cc6d7fa). Against temperature at typical, 1.2 V (model, make model-record):
+
+| Temperature (C) | 0 | 10 | 20 | 30 | 40 | 50 | 60 | 70 |
+|---|---|---|---|---|---|---|---|---|
+| Standby (nA, model) | 0.0036 | 0.0074 | 0.0152 | 0.0314 | 0.0648 | 0.134 | 0.277 | 0.574 |
+
+![Standby current at the standby rows' corners](datasheet_standby.png)
+
+## Read errors of a die
+
+The model takes the error rate of one read as the normal tail of its margin below 0 mV and that of a 256-bit die as 1 - (1 - P)^256. With the mean and sigma of the 200-copy read-spread record (eb09b1e, schematic, 1.08 V, 0 C) it gives, for the read of a settled 1 and of a fresh 0:
+
+| Corner | Read 1, die | Read 0, die |
+|---|---|---|
+| slow | 9.6e-12 | 1.6e-27 |
+| slow_n_fast_p | 7.9e-8 | below 1e-300 |
+| fast_n_slow_p | below 1e-300 | 3.6e-6 |
+
+The read of a fresh 0 at fast_n_slow_p sets the die's error rate, 3.6e-6 (model).
+
+## Area and layout
+
+The bitcell is 10.16 um by 7.44 um and the drawn array 163.96 um by 119.88 um, 76.8 um2 a bit. The array is drawn by tools/draw_array.py with the kit's PCells. It is clean in the kit's DRC deck and matches its schematic in LVS.
+
+![Array layout](array_layout.png)
+
+## Limitations
+
+- The macro has been simulated on its schematic with the array's extracted wiring as capacitors; only the extracted-array pattern runs the array extracted from its layout, and read access on the extracted array comes from that bench.
+- With the kit's PSP build a held 1 settles near 0.82 V at 0 C and reads after any sleep. Without the build's fixed 1e-15 S across every channel the same cell loses a held 1 within about a minute at 0 C at three corners (Data retention). A cell that holds with both builds has been designed (the design-failure notes, third cell attempt) but is not in the macro.
+- The trim search stops at code 1 at the typical corner, so the codes above it serve the slow die's mismatch, and the replica does not track a settled held 1.
+- Standby against temperature, how long a held 1 stays readable and the die's read-error rate come from the model, whose read access agrees with the transistors within 3.5 % at the corners run (doc/model.md).
+- The sequencer has not driven the transistor macro; it is checked against the behavioural model.
+- A CI run of the whole sign-off on this machine takes about four times the 220 core-minutes it is budgeted.
+
+Every open item stands in signoff/pending with its reason.
