@@ -34,15 +34,15 @@ check: test lowgmin signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations start together at one priority, and the macro's pool is three runs a core.
-# signoff starts runs in the order of the rows, which puts the host-sleep, power-up and short runs
-# behind all ten whole-macro runs, so a pool of one run a core left them and the extracted-array
-# runs to the end of the run. Sixteen whole-macro decks on 8 cores took 2.3 times as long each
-# as eight did, so the cores lose about an eighth of their throughput while every run shares them.
-SIGNOFF_JOBS ?= $(shell echo $$(( 3 * $$(nproc) )))
+# Both configurations start together at one priority with one simulation a core between them, since
+# a run that shares its core takes longer than the 30 minutes allowed to one run. The array's five
+# extracted runs get a quarter of the cores, which ends them about when the macro's pool runs dry.
+CORES ?= $(shell nproc)
+ARRAY_JOBS ?= $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
+SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) - $(ARRAY_JOBS) > 0 ? $(CORES) - $(ARRAY_JOBS) : 1 )))
 
 signoff: cells states layout
-	signoff run -j 5 $(ARRAY_CONFIG) > build/signoff-array.log 2>&1 & array=$$!; \
+	signoff run -j $(ARRAY_JOBS) $(ARRAY_CONFIG) > build/signoff-array.log 2>&1 & array=$$!; \
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG); models=$$?; \
 	wait $$array; arrays=$$?; cat build/signoff-array.log; \
 	test $$models -eq 0 && test $$arrays -eq 0

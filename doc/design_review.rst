@@ -211,3 +211,88 @@ sense path, and the review of the revised plan at limits and mode changes added 
      - No run has a shunt. The sleep and the settled-level run use gear, reltol 1e-3,
        abstol 1e-14 and vntol 1e-3 with steps of up to 200 ms and 1 s.
      - Every bench in CI.
+
+The landed design with its drawn array was reviewed again with short runs of the whole macro
+(T1 to T5), and a reading of the revised plan added P1 to P5. The bitcell, the model and the
+datasheet that answer most of them belong to later work, so their rows name the part of the plan
+that brings them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - T1
+     - CI cannot hold the 400 whole-macro cycles of the rows on 2 cores, and the run that added
+       the sequencer and the flow passed CI's 120 minutes on 8.
+     - Blocks landing
+     - CI is planned for 8 cores, within 75 minutes and 540 core-minutes with no run over 30
+       minutes. The active benches run at the cheapest option set that held against the reference
+       (doc/simulation_options.md), and the two configurations share the cores with one
+       simulation a core.
+     - RUN_T1
+   * - T2
+     - A fresh 0 sits at 0.62 V after its write, above the 0.535 V where a held 1 of the same cell
+       settles at typical with the low-GMIN build.
+     - Blocks the specification on silicon
+     - Not fixed. A cell whose held 1 stays 4 sigma of the data device above a fresh 0 after the
+       longest promised sleep belongs to the bitcell phase of the plan.
+     - Not run yet. The low-GMIN cross-check with a one-column read comes with that cell; until
+       then ``make lowgmin`` prints the held levels and the rows low_gmin and cell_low_gmin stay
+       pending.
+   * - T3
+     - The extracted cell was not read as 0 at fast_n_slow_p, so every read returned ones.
+     - Blocks the specification
+     - The cell had flipped, and wiring coupled the word lines into the fresh 0. The drawing moves
+       the access-gate contact and the RWL track away from q (doc/failures.md).
+     - ``extracted_pattern`` at every corner, RUN_T3. The macro rows on the extracted array come
+       with the bitcell phase (row array_in_macro).
+   * - T4
+     - Reading all 16 words after the host sleep cost about 58 core-minutes for what a check of
+       every cell's two nodes shows directly.
+     - Costs CI time
+     - The host-sleep bench compares both storage nodes of every cell with the stored word,
+       counts every word line that opened, and reads back words 0 and 15.
+     - ``host_sleep_bit_errors`` at typical and fast, RUN_T4.
+   * - T5
+     - A drive of the transistor macro by the sequencer through d_cosim adds cost and no check.
+     - Costs CI time
+     - Dropped. The transistor benches drive the pins from sources, and the sequencer is checked
+       against the behavioural model in Icarus.
+     - ``logic_bench`` and ``logic_reset``, RUN_T5.
+   * - P1
+     - The held-1 checks stop at 10 s while a larger cell keeps sagging for hours.
+     - Blocks the specification on silicon
+     - Not fixed. The held 1 is to be judged after the longest promised sleep and read through a
+       one-column sense path in the low-GMIN check.
+     - Not run yet; bitcell phase.
+   * - P2
+     - The held level follows junction areas that the drawing changes.
+     - Blocks the specification on silicon
+     - Not fixed. Drawn junction areas in the schematic, the low-GMIN check on the extracted
+       bitcell and a sensitivity with the held node's p+ halved.
+     - Not run yet; bitcell phase.
+   * - P3
+     - The model's read access left out the replica, the trimmed delay and the latch, which set
+       clock to Q.
+     - Blocks the model row
+     - The model bench (wenkeep/model.py) takes access along the replica RWL, the replica
+       column's discharge, the delay at the searched code and the latch.
+     - ``model_access`` at every corner, RUN_P3.
+   * - P4
+     - A CI budget of 480 core-minutes does not close once the model and the read spread are in.
+     - Blocks landing
+     - The budget is 540 core-minutes, split by bench from the recorded all-in costs, with one
+       trim per corner in the read spread.
+     - RUN_T1
+   * - P5
+     - The model's low-GMIN held-1 figure had no source, because signoff loads only the kit's
+       build.
+     - Costs the datasheet a figure
+     - Not fixed. The low-GMIN cross-check is to run the model on its own one-cell runs; model
+       and datasheet phase.
+     - Not run yet. ``make model-record`` gives the figure outside CI today.

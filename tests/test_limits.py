@@ -183,6 +183,36 @@ def test_pins_resume_from_their_floating_level():
         host_sleep.resumed([(0.0, 1)], state, "a1", VDD)
 
 
+def stored_state(words, high=VDD, low=0.0):
+    state = {}
+    for row, word in enumerate(words):
+        for column in range(stimulus.BITS):
+            bit = word >> column & 1
+            cell = f"v(xmacro.xarray.xc{row}_{column}"
+            state[f"{cell}.q)"], state[f"{cell}.qb)"] = (high, low) if bit else (low, high)
+    return state
+
+
+def test_disturbed_cells_counts_each_flipped_or_sagged_cell():
+    words = host_sleep.start_words()
+    state = stored_state(words)
+    assert host_sleep.disturbed_cells(state, words, VDD) == 0
+    state["v(xmacro.xarray.xc0_0.q)"], state["v(xmacro.xarray.xc0_0.qb)"] = 0.0, VDD
+    state["v(xmacro.xarray.xc15_3.q)"] = state["v(xmacro.xarray.xc15_3.qb)"] = 0.7
+    assert host_sleep.disturbed_cells(state, words, VDD) == 2
+    inverse = [word ^ 0xFFFF for word in words]
+    assert host_sleep.disturbed_cells(stored_state(words), inverse, VDD) == 256
+    assert host_sleep.disturbed_cells(stored_state(words, high=0.5, low=0.2), words, VDD) == 256
+
+
+def test_disturbed_cells_fails_on_a_missing_node():
+    words = host_sleep.start_words()
+    state = stored_state(words)
+    del state["v(xmacro.xarray.xc7_9.qb)"]
+    with pytest.raises(MeasureError):
+        host_sleep.disturbed_cells(state, words, VDD)
+
+
 def test_carried_state_drops_the_host_drivers():
     state = {"v(clk)": 0.6, "v(clk_drive)": 0.6, "v(half)": 0.6, "v(xmacro.wwl0)": 1.5}
     assert host_sleep.carried(state) == {"v(clk)": 0.6, "v(xmacro.wwl0)": 1.5}

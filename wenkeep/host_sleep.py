@@ -1,4 +1,4 @@
-"""Host asleep: EN low while the other pins glitch and then float, then every word read back."""
+"""Host asleep: EN low while the other pins glitch and then float, then the cells checked and two words read."""
 
 import random
 from pathlib import Path
@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from wenkeep import macro, measure, spice, trim
-from wenkeep.stimulus import (ADDRESS_BITS, BITS, EDGE_NS, PIN_WIRE_FF, Q_LOAD_FF, TRIM_BITS, WORDS,
-                              array_state, checkerboard, macro_instance, pin_levels, pin_wire, pwl)
+from wenkeep.stimulus import (ADDRESS_BITS, BITS, EDGE_NS, PERIOD_NS, PIN_WIRE_FF, Q_LOAD_FF, TRIM_BITS,
+                              WORDS, Cycle, array_state, checkerboard, macro_instance, pin_levels, pin_wire,
+                              pwl)
 
 SEED = 20
 GLITCHES = 6
@@ -23,6 +24,10 @@ GLITCH_RUN_NS = 1200.0
 FLOAT_NS = 3000.0
 SETTLE_NS = 1000.0
 FLOAT_OHMS = "1G"
+# a cell keeps its word while its high node leads the other by this share of VDD
+KEPT_SHARE = 0.3
+# the first and last words, read back to show that the macro wakes up
+WAKE_READS = (0, WORDS - 1)
 
 GLITCHING = (["clk", "we"] + [f"a{bit}" for bit in range(ADDRESS_BITS)] + [f"d{bit}" for bit in range(BITS)]
              + [f"trim{bit}" for bit in range(TRIM_BITS)])
@@ -77,10 +82,14 @@ def floating_pins(vdd):
     return "\n".join(lines + [q_loads()])
 
 
+def wake_reads():
+    return [Cycle(write=False, address=address) for address in WAKE_READS]
+
+
 def driven_pins(vdd, code, state):
     """The host drives every pin again from where it floated, then EN rises at its setup limit."""
     lines = []
-    for name, levels in pin_levels(macro.reads(), awake=False).items():
+    for name, levels in pin_levels(wake_reads(), awake=False).items():
         lines.append(f"v{name} {name}_drive 0 {pwl(resumed(levels, state, name, vdd), vdd)}")
         lines += pin_wire(name)
     for bit in range(TRIM_BITS):
@@ -143,7 +152,7 @@ def float_deck(vdd, state):
 
 
 def read_deck(vdd, code, state):
-    stop = len(macro.reads()) * 1000.0 + 100
+    stop = len(wake_reads()) * PERIOD_NS + 100
     return "\n".join([
         f"wenkeep host sleep, reads after waking at trim code {code}", spice.header(), spice.OPTIONS,
         spice.netlist(), supplies(vdd), driven_pins(vdd, code, state), macro_instance(),
@@ -186,13 +195,28 @@ def moved_lines(time, wave, start, stop, vddh):
     return count
 
 
+def disturbed_cells(state, words, vdd):
+    """Cells whose two storage nodes no longer hold their word with the high node well ahead."""
+    count = 0
+    for row, word in enumerate(words):
+        for column in range(BITS):
+            cell = f"v(xmacro.xarray.xc{row}_{column}"
+            try:
+                q, qb = state[f"{cell}.q)"], state[f"{cell}.qb)"]
+            except KeyError as missing:
+                raise measure.MeasureError(f"no storage node {missing} in the floated state") from None
+            lead = q - qb if word >> column & 1 else qb - q
+            count += lead < KEPT_SHARE * vdd
+    return count
+
+
 def word_lines(raw):
     names = [f"v(xmacro.{line}{row})" for line in ("wwl", "rwl") for row in range(WORDS)]
     return measure.load(raw, names)
 
 
 def sleep_and_read(folder, vdd, code):
-    """Bit errors, floating current and read access of one host sleep at one trim code."""
+    """Disturbed cells, stray word lines, floating current and the wake-up reads at one trim code."""
     vddh = vdd + spice.vddh_offset()
     words = start_words()
     periphery = periphery_point(vdd, folder)
@@ -210,10 +234,14 @@ def sleep_and_read(folder, vdd, code):
     float_na = -average_current(supply["time"] * 1e9, [supply["i(vdd)"], supply["i(vddh)"]],
                                 SETTLE_NS, FLOAT_NS) * 1e9
 
-    raw = spice.run(read_deck(vdd, code, measure.final_state(floated)), folder, "reads")
-    data_errors, rows, access = macro.checked(raw, macro.reads(), words, vdd)
-    return {"data_errors": data_errors, "row_select_errors": rows + stray,
-            "bit_errors": data_errors + rows + stray, "float_na": float_na, "read_access_ns": access}
+    state = measure.final_state(floated)
+    disturbed = disturbed_cells(state, words, vdd)
+    raw = spice.run(read_deck(vdd, code, state), folder, "reads")
+    data_errors, rows, access = macro.checked(raw, wake_reads(), words, vdd)
+    return {"disturbed_cells": disturbed, "opened_word_lines": stray, "data_errors": data_errors,
+            "row_select_errors": rows + stray,
+            "bit_errors": disturbed + data_errors + rows + stray, "float_na": float_na,
+            "read_access_ns": access}
 
 
 def main():
@@ -222,7 +250,7 @@ def main():
     results = sleep_and_read(folder, spice.corner_vdd(), min(found, trim.CODES[-1]))
 
     print(f"trim_code = {found}")
-    for name in ("data_errors", "row_select_errors", "bit_errors"):
+    for name in ("disturbed_cells", "opened_word_lines", "data_errors", "row_select_errors", "bit_errors"):
         print(f"{name} = {results[name]}")
     print(f"float_na = {results['float_na']:.4g}")
     print(f"read_access_ns = {results['read_access_ns']:.2f}")
