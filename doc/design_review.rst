@@ -234,7 +234,9 @@ that brings them.
        minutes. The active benches run at the cheapest option set that held against the reference
        (doc/simulation_options.md), and the two configurations share the cores with one
        simulation a core.
-     - RUN_T1
+     - Not met. The clean-clone CI run of commit 453a39b was stopped after 32 minutes at a rate
+       of roughly 900 core-minutes for the whole run (doc/failures.md, CI over 120 minutes at
+       trtol 10); row ci_budget is pending.
    * - T2
      - A fresh 0 sits at 0.62 V after its write, above the 0.535 V where a held 1 of the same cell
        settles at typical with the low-GMIN build.
@@ -249,7 +251,8 @@ that brings them.
      - Blocks the specification
      - The cell had flipped, and wiring coupled the word lines into the fresh 0. The drawing moves
        the access-gate contact and the RWL track away from q (doc/failures.md).
-     - ``extracted_pattern`` at every corner, RUN_T3. The macro rows on the extracted array come
+     - ``extracted_pattern`` at every corner, in single-corner runs of the array configuration
+       (doc/failures.md); no whole CI run of the present cells has finished. The macro rows on the extracted array come
        with the bitcell phase (row array_in_macro).
    * - T4
      - Reading all 16 words after the host sleep cost about 58 core-minutes for what a check of
@@ -257,13 +260,15 @@ that brings them.
      - Costs CI time
      - The host-sleep bench compares both storage nodes of every cell with the stored word,
        counts every word line that opened, and reads back words 0 and 15.
-     - ``host_sleep_bit_errors`` at typical and fast, RUN_T4.
+     - ``host_sleep_bit_errors`` at typical and fast. ``signoff sim`` at typical (commit 453a39b,
+       schematic): 0 disturbed cells, 0 opened word lines, 0 bit errors, 13 minutes on a loaded
+       machine against 24 before.
    * - T5
      - A drive of the transistor macro by the sequencer through d_cosim adds cost and no check.
      - Costs CI time
      - Dropped. The transistor benches drive the pins from sources, and the sequencer is checked
        against the behavioural model in Icarus.
-     - ``logic_bench`` and ``logic_reset``, RUN_T5.
+     - ``logic_bench`` and ``logic_reset``, run through ``signoff sim`` (README, Test sequencer).
    * - P1
      - The held-1 checks stop at 10 s while a larger cell keeps sagging for hours.
      - Blocks the specification on silicon
@@ -282,13 +287,13 @@ that brings them.
      - Blocks the model row
      - The model bench (wenkeep/model.py) takes access along the replica RWL, the replica
        column's discharge, the delay at the searched code and the latch.
-     - ``model_access`` at every corner, RUN_P3.
+     - ``model_access`` at every corner, single-corner ``signoff sim`` runs (README, Results).
    * - P4
      - A CI budget of 480 core-minutes does not close once the model and the read spread are in.
      - Blocks landing
      - The budget is 540 core-minutes, split by bench from the recorded all-in costs, with one
        trim per corner in the read spread.
-     - RUN_T1
+     - Not met (T1).
    * - P5
      - The model's low-GMIN held-1 figure had no source, because signoff loads only the kit's
        build.

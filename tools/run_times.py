@@ -14,10 +14,9 @@ from pathlib import Path
 def runs(top):
     """(bench, run folder, start, end) of every run under a sign-off's spec folder."""
     found = []
-    for command in sorted(Path(top).glob("**/*.log.cmd")):
-        folder = command.parent
+    for folder in sorted({command.parent for command in Path(top).glob("**/*.log.cmd")}):
         files = [path for path in folder.rglob("*") if path.is_file()]
-        start = command.stat().st_mtime
+        start = min(command.stat().st_mtime for command in folder.glob("*.log.cmd"))
         end = max(path.stat().st_mtime for path in files)
         bench = folder.relative_to(top).parts[1] if folder.relative_to(top).parts[0] == "spec" else folder.name
         found.append((bench, folder, start, end))

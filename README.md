@@ -47,7 +47,7 @@ Inputs are not registered. EN, WE, A and D must be stable from 50 ns before CLK 
 
 ## Results
 
-Every figure below comes from the recorded CI run of commit a55c32a, except where a later run is named. No complete CI run of this stop has been recorded (Run time); the cells and the simulation options are those of these runs. The CI run of commit dd6bd59 ended SIGNOFF OPEN for the macro's configuration with the same macro figures, but its five extracted-array runs, niced behind the macro's runs, hit their 120-minute time-out, so the array's configuration ended SIGNOFF FAIL. The run of a55c32a (`bash .ci/run` in a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores) ended SIGNOFF OPEN for the macro's configuration and SIGNOFF PASS for the array's. The wenkeep rows are schematic simulations in ngspice with the kit's PSP models, the listed cells and the array's extracted wiring as capacitors. The extracted-array row is a simulation of the array extracted from its layout inside the schematic periphery. No figure comes from a model, which does not exist yet.
+Every figure below comes from the recorded CI run of commit a55c32a, except where a later run is named. No complete CI run of a later commit has been recorded (Run time). The cells are those of that run, and the active benches now run at trtol 10, which moved read access by at most 1.9 % and margins by at most 6.5 mV against the options of that run (1.4 % and 4.8 mV against the reference) (doc/simulation_options.md, Cheaper option sets). The CI run of commit dd6bd59 ended SIGNOFF OPEN for the macro's configuration with the same macro figures, but its five extracted-array runs, niced behind the macro's runs, hit their 120-minute time-out, so the array's configuration ended SIGNOFF FAIL. The run of a55c32a (`bash .ci/run` in a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores) ended SIGNOFF OPEN for the macro's configuration and SIGNOFF PASS for the array's. The wenkeep rows are schematic simulations in ngspice with the kit's PSP models, the listed cells and the array's extracted wiring as capacitors. The extracted-array row is a simulation of the array extracted from its layout inside the schematic periphery. No figure comes from a model, which does not exist yet.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ Every figure below comes from the recorded CI run of commit a55c32a, except wher
 | Worst retention voltage of 200 mismatch cells, each level held 10 s | 0.6 V | 0.25 V slow 0 C, 0.60 V slow 70 C, 0.45 V fast 0 C, 0.60 V fast 70 C | slow and fast, 0 and 70 C | retention |
 | Minimum VDDH boost keeping both values 10 s (project row) | 0.25 V | 0 V, the bottom of the sweep | fast, 1.32 V, 70 C | boost |
 | Power-up with VDDH first: open WWL, disturbed bitlines, errors of the first write and read (project rows) | 0 | 0, 0 and 0 at typical and slow_n_fast_p | typical, slow_n_fast_p | powerup |
-| Host sleep: errors after glitching and floating pins, and floating current (project rows) | 0 bits, 2 nA typical, 150 nA fast | 0 bits at both; 0.025 nA typical, 3.34 nA fast | typical, fast | host_sleep |
+| Host sleep: cells that lost their word, word lines that opened and errors of words 0 and 15 read back after glitching and floating pins, and floating current (project rows) | 0 bits, 2 nA typical, 150 nA fast | 0, 0 and 0 at typical with 0.02494 nA (`signoff sim` at 453a39b); at fast, 0 bits and 3.34 nA from the earlier bench, which read all 16 words | typical, fast | host_sleep |
 | Extracted array, both patterns on addresses 0, 7, 8 and 15 | 0 bits | 0 bits at all five corners; read access 39.8 ns typical, 91.8 ns slow, 19.5 ns fast, 52.0 ns slow_n_fast_p, 47.4 ns fast_n_slow_p (trim codes 3, 5, 1, 3 and 2) | each corner | array_pattern |
 | Model read access against the transistors, at trim code 3 | 15 % | 3.07 % typical, 3.21 % slow, 2.01 % fast, 3.50 % slow_n_fast_p, 3.28 % fast_n_slow_p (`signoff sim signoff/wenkeep.toml model` one corner at a time, slow after the bench's standby change, the others at f6f83d0, not a CI run) | every corner | model |
 | Standby current of the model, the sum of block leakages (project row) | 2 nA | 0.02516 nA, against 0.02517 nA for the whole macro (the same runs) | typical | model |
@@ -175,31 +175,25 @@ The project needs the `signoff` command on the PATH. It is the project's sign-of
 | rtl/ | The test sequencer and the behavioural model of the macro |
 | flow/ | The sequencer's configuration and constraints for the stock flow |
 | wenkeep/ | The model (model.py) and its bench (model_bench.py), measurements (measure.py), deck assembly (spice.py, stimulus.py), the trim procedure (trim.py), the macro pattern bench (macro.py), the extracted-array pattern (array_pattern.py), the power-up and host-sleep benches, the read-spread bench (read_spread.py), the low-GMIN cross-check (lowgmin.py), the runner of the logic benches (logic.py) and the stock-flow bench (flow.py) |
-| tools/ | The array's drawing script (draw_array.py), netlist and state generators, the low-GMIN model build and the runners of the runs outside CI (crossings.py, read_spread.py, model_record.py) and the datasheet's plots (plot_datasheet.py) |
+| tools/ | The array's drawing script (draw_array.py), netlist and state generators, the low-GMIN model build and the runners of the runs outside CI (crossings.py, read_spread.py, model_record.py, the options comparison compare_options.py), the datasheet's plots (plot_datasheet.py) and the run-time table of a finished sign-off (run_times.py) |
 | signoff/ | The configurations, the copies of the locked limits and the pending list |
 | tests/ | Measurement tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | The datasheet and its plots, the model, the design review table, the notes on design failures, the simulation options and the array's layout plot |
 
 ## Run time
 
-`make signoff` starts both configurations together at one priority, the array's with five runs and the macro's with three runs a core, because signoff starts runs in the order of the rows and a narrower pool left the host-sleep, power-up and extracted-array runs behind all ten whole-macro runs (doc/failures.md, CI over its 120 minutes). On the idle machine one whole-macro deck took 37.2 ms an iteration, so one CI run needs roughly 900 core-minutes, 112 minutes on 8 cores even without a gap. No CI run with this schedule, or of the present commit, has been completed.
+CI needs 8 cores. Its budget is 75 minutes and 540 core-minutes in a clean clone, with no run over 30 minutes, split by bench as macro 240, extracted array 60, trim 70, model 40, read spread 40, retention 20, host sleep 15, power-up 15, power 10, standby and boost 3, and 27 for pytest, the low-GMIN cross-check, logic, flow, DRC, LVS and extraction. CI does not meet it, and on this machine it does not end within CI's 120 minutes either (row ci_budget in signoff/pending).
 
-Three clean-clone runs of .ci/run were made in this stop, on 8 cores with nothing else running except during the first 35 minutes of the first (doc/failures.md, CI over its 120 minutes). The run of 2857e2c (both configurations at one priority, chgtol 1e-15 C) was stopped by hand after 85 minutes, once two of its whole-macro runs had stopped with a timestep too small. Its array configuration had ended SIGNOFF PASS after 62 minutes, with 0 bits at every corner of the extracted array. The run of 6a2f978 (twice as many macro runs as cores) was stopped by hand after 52 minutes, when its whole-macro runs had reached a third to a half of their decks. The run of 3111e54 (the array's configuration niced, one macro run a core, chgtol 1e-15 C with 2 fF on each sense output) lost two whole-macro runs to a timestep too small within 50 minutes, so the options and cells went back to those of f133bf4. The present commit, that configuration with the logic and flow benches added, has not been through a whole CI run, and the CI run of f133bf4 did not finish within 120 minutes. The table below is still that of a55c32a.
+`make signoff` starts both configurations together at one priority with one simulation a core between them, the array's with a quarter of the cores and the macro's with the rest, because a run that shares its core stretches past 30 minutes. signoff starts the runs of a configuration in the order of its rows, which puts the ten whole-macro runs first. The flow bench runs the stock flow on one core.
 
-The recorded CI run of commit a55c32a (`bash .ci/run` in a clean clone, empty HOME, 8 cores) took 90 minutes and ended with exit code 0. Both configurations ran side by side, the array's niced, so the machine carried about 15 runnable simulations on 8 cores for most of the first hour. Core-minutes are the elapsed times of the runs added up (every run is one ngspice thread), so on that loaded machine they are upper bounds, most of all for the niced array runs, which took 18 to 32 minutes each when run alone beside one or two other simulations.
+The clean-clone run of commit 453a39b (`bash .ci/run`, empty HOME, 8 cores, trtol 10) was stopped after 32 minutes, once its rates showed that it could not end within 120 minutes (doc/failures.md, CI over 120 minutes at trtol 10). From those rates, schematic except the extracted array:
 
-| Bench | Runs | Core-minutes | Longest run (minutes) |
-|---|---|---|---|
-| macro | 10 | 330.5 | 37.4 |
-| trim | 25 | 106.5 | 8.0 |
-| host_sleep | 2 | 46.1 | 24.1 |
-| powerup | 2 | 18.6 | 9.5 |
-| retention | 40 | 16.6 | 1.2 |
-| read_spread | 3 | 14.2 | 5.5 |
-| power | 1 | 9.5 | 9.5 |
-| standby | 2 | 1.4 | 0.7 |
-| boost | 1 | 0.1 | 0.1 |
-| array_pattern | 5 | 385.1 | 79.9 |
-| low-GMIN cross-check | 18 | about 4 | under 1 |
+| Bench | Runs | Estimated minutes a run | Estimated core-minutes | Budget |
+|---|---|---|---|---|
+| macro, pattern 0 | 5 | about 40 | about 200 | 240 for both patterns |
+| macro, pattern 1 | 5 | 50 to 65 | about 275 | |
+| array_pattern (extracted array) | 5 | about 40 | about 190 | 60 |
 
-The sum, about 930 core-minutes as measured here and still several times the budget of 220 core-minutes even with the array's runs at their unloaded length (about 650), does not fit, and every macro, host-sleep and array run is longer than the 20 minutes allowed to one run. The kit's PSP evaluation of about 3,900 devices sets the cost of the whole macro at 50 s to 55 s of one core for each 1 us cycle at the options of doc/simulation_options.md, so the 10 pattern runs of 32 cycles alone need about 300 core-minutes, and a cheaper charge tolerance stopped a run (doc/failures.md). A machine with 2 cores cannot run this CI within its 120 minutes. The row ci_budget in signoff/pending stays open until the whole-macro runs are fewer or cheaper.
+The other benches were not reached in that run. Single runs of this stop took 8.7 minutes for the trim bench at slow on an idle machine, 13 minutes for the host-sleep bench at typical beside the CI run and 6.5 minutes for the flow on one core, and the recorded CI run of a55c32a gave 106.5 core-minutes for the 25 trim runs, 18.6 for power-up, 16.6 for retention, 14.2 for the read spread and 9.5 for power. The whole CI comes to roughly 900 core-minutes, over 110 minutes on 8 cores before any gap.
+
+A whole-macro cycle costs 62 s to 73 s of one core on this machine (about 37 ms of device loading a Newton iteration) against the 50 s to 55 s of the recorded CI run of a55c32a. Nine tenths of it is the kit's PSP evaluation of about 3,900 devices, every one of which ngspice evaluates at every iteration. The options comparison of doc/simulation_options.md took 17 % to 20 % of the iterations off with trtol 10, and the operating point of each whole-macro deck, one to three minutes under load, is set by the cost of its initial conditions (doc/simulation_options.md, Fixed cost of a whole-macro deck).

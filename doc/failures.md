@@ -148,3 +148,22 @@ Four times the replica's discharge current moves SAE at code 0 only 2.2 ns earli
 ## Whole-macro standby of the model bench at slow
 
 The model bench first ran its whole-macro standby transient at every corner. At slow, 0 C, that deck was still in its operating point after 22 minutes and the run was stopped; at slow_n_fast_p it took 7 of the bench's 10 minutes. Only the typical and fast corners carry standby rows, so the bench now runs that transient there alone and prints the model's standby by itself at the cold corners. The slow corner then ran in 55 s with 3.21 % access error (doc/model.md). Why the operating point at slow takes so long has not been found.
+
+## CI over 120 minutes at trtol 10
+
+With trtol 10, the host-sleep bench reading two words and one simulation a core between the two configurations (the macro's with six runs, the array's with two), a clean-clone run of .ci/run at commit 453a39b was stopped by hand after 32 minutes, at 22:48, because its rate showed that it could not end within CI's 120 minutes. Its runs, all on 8 cores with nothing else running after the first 9 minutes, had reached these points:
+
+| Run | Search | Operating point | Transient reached | Rate |
+|---|---|---|---|---|
+| macro, pattern 0, fast | 2.1 min | 1.9 min | 22.3 us of 32 us after 23.1 min | 62 s a cycle |
+| macro, pattern 0, typical | 3.6 min | 1.8 min | 19.3 us after 21.5 min | 67 s a cycle |
+| macro, pattern 0, slow | 4.6 min | 2.9 min | 18.3 us after 19.6 min | 64 s a cycle |
+| macro, pattern 1, fast | 1.9 min | | 16 writes in 14.5 min, sleep in 2.2 min, 3.3 us of the 16 reads after 6.2 min | 54 s a write, 112 s a read after the sleep |
+| macro, pattern 1, typical | 3.3 min | | 16 writes in 16.1 min, sleep in 2.1 min, 1.8 us of the reads after 3.5 min | 60 s a write |
+| macro, pattern 1, slow | 3.4 min | | 16 writes in 19.5 min, sleep in 2.5 min | 73 s a write |
+| extracted array, slow | 6.5 min (codes 0 to 3) | 2.6 min | 9.8 us of 16 us after 16.5 min | 101 s a cycle |
+| extracted array, typical | 4.8 min | 1.7 min | 13.3 us after 19.7 min | 89 s a cycle |
+
+At these rates a pattern-0 run takes about 40 minutes, a pattern-1 run 50 to 65 minutes (its 16 reads after the sleep alone about 30 minutes, because the bitlines of settled held ones fall slowly through the sense trip) and an extracted-array run about 40 minutes, so the ten whole-macro runs and five extracted-array runs come to about 670 core-minutes, and the whole CI to roughly 900, over 110 minutes on 8 cores before any gap. A cycle cost 62 s to 73 s of one core here against the 50 s to 55 s recorded for the CI run of a55c32a: the options comparison of this stop measured about 37 ms of device loading an iteration, against 28 ms to 32 ms then. trtol 10 took 17 % to 20 % of the iterations off, and the host-sleep bench went from 24 minutes to 13 minutes (typical, on a machine shared with the CI run), but neither closes the gap.
+
+Not fixed. The cost is the kit's PSP evaluation of every device at every Newton iteration (ngspice evaluates every OSDI instance in each iteration, with no bypass of idle devices) times the iterations that the switching bursts of each cycle need. The operating point of each whole-macro deck adds one to three minutes under load, because ngspice clears the row of every node with an initial condition in every iteration (doc/simulation_options.md, Fixed cost of a whole-macro deck). The next cuts are at those causes: a trimmed delay line that resets all its stages at once instead of one after the other (about 105 of the 470 time points of a read cycle before trtol 10), fewer constrained nodes in the operating points, and a search that reuses one sense-path netlist for its codes. The row ci_budget stays open.

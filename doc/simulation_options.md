@@ -3,9 +3,11 @@
 The active benches (macro, trim, array pattern, power and the limit benches) run at one set of options, with no shunt conductance and no repeat at another tolerance:
 
 ```
-.option klu method=trap reltol=1e-3 abstol=1e-12 chgtol=1e-16
+.option klu method=trap reltol=1e-3 abstol=1e-12 chgtol=1e-16 trtol=10
 .tran 1n STOP 0 20n
 ```
+
+trtol 10 was chosen by the comparison in Cheaper option sets, below, and the rest of this document up to that section describes the runs at the default trtol of 7 that led to the other settings.
 
 Leakage-speed runs (the sleep of the macro bench and the settled-level run of the trim bench) use `method=gear reltol=1e-3 abstol=1e-16` with a maximum step of 200 ms and 1 s, and the standby and retention decks keep their own leakage tolerances.
 
@@ -105,3 +107,41 @@ chgtol 1e-15 C was put into every active bench for two clean-clone CI runs, beca
 The sense inverter's output carried only its own drains and the latch's input gates, so 2 fF of wire was put on every sense output, as a routed column has. With it the two stopped decks (the same decks from the CI run, cells changed only by the wire) went past the instants of their stops and ran to their ends. In the CI run of 3111e54, with the wire, two other whole-macro runs stopped in the reads after sleep: slow_n_fast_p, pattern 1, at 5.812 us (12 ns after CLK rose) and slow, pattern 1, at 8.346 us (46 ns after CLK rose), again naming CLK. The wire moved the stops and did not remove them, so chgtol 1e-15 C cannot serve the whole macro, and the benches and the sense cell are back as they were at f133bf4.
 
 The saving would have been large. A 2-cycle deck of the reads after sleep at typical (the first two reads of the macro bench's reads deck, every node saved, schematic, without the wire), run side by side at both values on an otherwise idle machine, took 3,494 Newton iterations and 591 accepted points (179 rejected) at 1e-15 C against 5,017 and 976 (354 rejected) at 1e-16 C, 137 s against 203 s of transient. The operating point before the transient took about 60 s in both, almost all of it the first evaluation of the 3,900 PSP instances. The trim bench at typical gave trim code 2 at both values and a margin after trim of 478.5 mV against 477.9 mV.
+
+## Cheaper option sets
+
+Each set below ran one write of the checkerboard into word 0 over its inverse and the read of that word, on the whole macro at trim code 3 (schematic), and the whole trim bench, at slow and at fast_n_slow_p, both 1.08 V and 0 C. The reference is gear, reltol 1e-4, abstol 1e-12, chgtol 1e-16 and a 1 ns maximum step. A set holds when read access is within 2 % of the reference, every margin within 10 mV and no run stops. Read-0 margin of the whole macro is the lowest read bitline of the columns that read 0, taken at SAE against a fixed trip of 0.55 VDD. The runs were made side by side on 8 cores (`tools/compare_options.py`, one call a corner, set and part, from the corner's header of a `signoff sim` of the trim bench), so iterations are the measure of cost and seconds only a guide. Every set other than the reference keeps abstol 1e-12, chgtol 1e-16 and the 20 ns cap unless the table says otherwise.
+
+Whole macro, one write and one read:
+
+| Set | slow: access (ns) | read-0 margin (mV) | iterations (accepted, rejected) | fast_n_slow_p: access (ns) | read-0 margin (mV) | iterations (accepted, rejected) |
+|---|---|---|---|---|---|---|
+| reference | 70.30 | 435.2 | 16,271 (4,567, 1,170) | 53.27 | 228.9 | 15,830 (4,503, 1,105) |
+| trap, reltol 1e-3 (as before) | 69.96 (-0.5 %) | 435.5 | 3,738 (747, 264) | 53.11 (-0.3 %) | 229.5 | 3,664 (731, 273) |
+| reltol 2e-3 | 71.94 (+2.3 %) | 433.7 | 2,529 (491, 128) | 55.30 (+3.8 %) | 214.4 | 2,504 (490, 121) |
+| reltol 2e-3, vntol 1e-5 | 70.24 (-0.1 %) | 434.8 | 2,482 (495, 132) | 55.08 (+3.4 %) | 216.0 | 2,389 (485, 117) |
+| trtol 10 (chosen) | 71.28 (+1.4 %) | 434.1 | 3,093 (616, 188) | 52.77 (-0.9 %) | 232.0 | 2,944 (602, 166) |
+| reltol 2e-3, trtol 10 | 73.75 (+4.9 %) | 431.8 | 2,407 (415, 88) | 53.21 (-0.1 %) | 230.0 | 2,187 (403, 82) |
+| trtol 10, 100 ns cap | 70.71 (+0.6 %) | 435.0 | 2,955 (550, 186) | 53.91 (+1.2 %) | 227.6 | 2,873 (545, 169) |
+
+Trim bench, code found at 27 C and 1.2 V, and margins at the corner (mV):
+
+| Set | slow: code | after trim | at code 3 | read 1 | fast_n_slow_p: code | after trim | at code 3 | read 1 |
+|---|---|---|---|---|---|---|---|---|
+| reference | 2 | 470.6 | 459.1 | 477.3 | 1 | 391.6 | 281.9 | 538.6 |
+| trap, reltol 1e-3 (as before) | 2 | 470.4 | 459.5 | 477.2 | 1 | 390.6 | 283.6 | 538.5 |
+| reltol 2e-3 | 2 | 470.1 | 457.2 | 483.2 | 1 | 387.3 | 275.5 | 538.8 |
+| reltol 2e-3, vntol 1e-5 | 2 | 468.8 | 458.3 | 489.1 | stopped | | | |
+| trtol 10 (chosen) | 2 | 470.4 | 459.2 | 476.5 | 1 | 388.2 | 277.1 | 538.6 |
+| reltol 2e-3, trtol 10 | 2 | 470.3 | 455.7 | 486.6 | 1 | 386.7 | 270.0 | 539.0 |
+| trtol 10, 100 ns cap | 2 | 471.0 | 460.5 | 477.6 | 1 | 385.4 | 285.6 | 538.5 |
+
+reltol 2e-3 saves about a third of the iterations but moves read access by 2.3 % and 3.8 %, because SAE comes 1.8 ns to 2.1 ns later, and with vntol 1e-5 the trim bench stopped at fast_n_slow_p with a timestep too small in its read at code 3. reltol 2e-3 with trtol 10 held at fast_n_slow_p and missed by 4.9 % at slow. trtol 10 alone held at both corners with 17 % to 20 % fewer iterations than the options before it, so the active benches run at trtol 10. The 100 ns cap took another 3 % to 4 % of the iterations off the whole macro, but the supply staircase of the power-up bench needs 20 ns, and one cap is kept for every active deck. That no bench stops at trtol 10 at any corner or sample is shown by the whole CI run, since the sets were compared on these decks only.
+
+## Fixed cost of a whole-macro deck
+
+In the whole-macro deck of the comparison at fast_n_slow_p (options as before, 37,453 equations), reading and expanding the netlist took 23 s and the operating point 113 s, against 225 s for the transient of two cycles. The operating point took only 11 Newton iterations, but each cost about 10 s of device loading, against 50 ms an iteration in the transient. ngspice clears the matrix row of every node with an initial condition in every iteration of the operating point, and of every node with a nodeset in its first iterations, by looking up that row's entry for every node of the circuit. The deck carries 1,792 initial conditions (seven nodes of each of the 256 cells) and 903 nodesets (the periphery's levels), so each iteration makes about 10^8 look-ups. A deck of 3,000 hv devices behind resistors confirmed it: with an initial condition on each drain its operating point took 22 s for three iterations, without them 0.6 s.
+
+Three cheaper starts were tried on the same deck. Initial conditions on q and qb alone, with the periphery's nodesets, cut the operating point to 80 s in 14 iterations with read access and margin within 0.4 ns and 2 mV. Without the nodesets the operating point took about four minutes. Nodesets in place of the cells' initial conditions had not converged after five minutes. Starting the transient from the initial conditions with uic skipped the operating point but left the models' inner nodes at 0 V, and the read-0 margin fell from 229.5 mV to 184.3 mV. The decks keep every cell node as an initial condition, because the reads after the sleep start from the stack nodes that the sleep left, and the saving of the first start would have been about half a minute a deck.
+
+The trim search, which every macro, host-sleep, extracted-array, trim and read-spread run makes for itself, took 87 s at fast_n_slow_p and 71 s at typical in the runs recorded above: 0.3 s for the settled level, about 18 s for the DC trip deck and 30 s to 60 s for each code read.
