@@ -36,7 +36,7 @@ test:
 
 # Both configurations start together at one priority with one simulation a core between them, since
 # a run that shares its core takes longer than the 30 minutes allowed to one run. The array's five
-# extracted runs get a quarter of the cores, which ends them about when the macro's pool runs dry.
+# extracted runs get a quarter of the cores.
 CORES ?= $(shell nproc)
 ARRAY_JOBS ?= $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
 SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) - $(ARRAY_JOBS) > 0 ? $(CORES) - $(ARRAY_JOBS) : 1 )))

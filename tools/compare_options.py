@@ -14,6 +14,7 @@ import argparse
 import contextlib
 import io
 import json
+import os
 import re
 import sys
 import time
@@ -34,7 +35,6 @@ SETS = {
     "reltol_2e-3_trtol_10": (f".option {BASE} method=trap reltol=2e-3 trtol=10", 20),
     "trtol_10_step_100": (f".option {BASE} method=trap reltol=1e-3 trtol=10", 100),
 }
-# one write of the checkerboard into word 0 over its inverse, then its read
 TRIM_CODE = 3
 TRIP_SHARE = 0.55
 
@@ -63,6 +63,7 @@ def statistics(log):
 
 
 def macro_part(folder, vdd):
+    """One write of the checkerboard into word 0 over its inverse, then its read."""
     run = [Cycle(write=True, address=0, data=checkerboard(0)), Cycle(write=False, address=0)]
     words = macro.start_words(0)
     text = macro.deck("one write and one read", run, vdd, TRIM_CODE,
@@ -113,7 +114,6 @@ def main():
     source = Path(arguments.source or root / "build" / "options" / "source" / arguments.corner).resolve()
     folder = (root / "build" / "options" / arguments.corner / arguments.set / arguments.part).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    import os
     os.environ.update(corner_environment(source, folder))
     spice.OPTIONS, spice.MAX_STEP_NS = SETS[arguments.set]
 
