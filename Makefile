@@ -34,12 +34,12 @@ check: test lowgmin signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations start together at one priority with one simulation a core between them, since
-# a run that shares its core takes longer than the 30 minutes allowed to one run. The array's five
-# extracted runs get a quarter of the cores.
+# Both configurations start together at one priority. The macro's configuration gets one run a
+# core and the array's three more, so that its five extracted runs end in two rounds while the
+# ten whole-macro runs hold the cores.
 CORES ?= $(shell nproc)
-ARRAY_JOBS ?= $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
-SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) - $(ARRAY_JOBS) > 0 ? $(CORES) - $(ARRAY_JOBS) : 1 )))
+ARRAY_JOBS ?= $(shell echo $$(( $(CORES) * 3 / 8 > 0 ? $(CORES) * 3 / 8 : 1 )))
+SIGNOFF_JOBS ?= $(CORES)
 
 signoff: cells states layout
 	signoff run -j $(ARRAY_JOBS) $(ARRAY_CONFIG) > build/signoff-array.log 2>&1 & array=$$!; \
