@@ -34,6 +34,8 @@ SETS = {
     "reltol_2e-3_vntol_1e-5": (f".option {BASE} method=trap reltol=2e-3 vntol=1e-5", 20),
     "reltol_2e-3_trtol_10": (f".option {BASE} method=trap reltol=2e-3 trtol=10", 20),
     "trtol_10_step_100": (f".option {BASE} method=trap reltol=1e-3 trtol=10", 100),
+    "trtol_10_xmu_0.45": (f".option {BASE} method=trap xmu=0.45 reltol=1e-3 trtol=10", 20),
+    "trtol_10_xmu_0.4": (f".option {BASE} method=trap xmu=0.4 reltol=1e-3 trtol=10", 20),
 }
 TRIM_CODE = 3
 TRIP_SHARE = 0.55

@@ -47,36 +47,36 @@ Inputs are not registered. EN, WE, A and D must be stable from 50 ns before CLK 
 
 ## Results
 
-Every figure below comes from the recorded CI run of commit a55c32a, except where a later run is named. No complete CI run of a later commit has been recorded (Run time). The cells are those of that run, and the active benches now run at trtol 10, which moved read access by at most 1.9 % and margins by at most 6.5 mV against the options of that run (1.4 % and 4.8 mV against the reference) (doc/simulation_options.md, Cheaper option sets). The CI run of commit dd6bd59 ended SIGNOFF OPEN for the macro's configuration with the same macro figures, but its five extracted-array runs, niced behind the macro's runs, hit their 120-minute time-out, so the array's configuration ended SIGNOFF FAIL. The run of a55c32a (`bash .ci/run` in a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores) ended SIGNOFF OPEN for the macro's configuration and SIGNOFF PASS for the array's. The wenkeep rows are schematic simulations in ngspice with the kit's PSP models, the listed cells and the array's extracted wiring as capacitors. The extracted-array row is a simulation of the array extracted from its layout inside the schematic periphery. No figure comes from a model, which does not exist yet.
+Every figure below comes from the clean-clone CI run of commit 4c035f8 (`bash .ci/run` beside a copy of the shared folder, with an empty HOME, on 8 cores), except where another run is named. That run ended SIGNOFF PASS for the array's configuration and SIGNOFF FAIL for the macro's, because two runs stopped with a timestep too small (the macro bench at typical, pattern 1, and mismatch sample 20 of the trim bench) and the read-0 spread at fast_n_slow_p missed its row. The stops came from the ringing of the trapezoidal rule, and the active benches now run with xmu 0.45, which moved read access by at most 0.7 % and margins by at most 2.6 mV against the reference (doc/simulation_options.md, Damped trapezoidal rule). No CI run with xmu 0.45 is recorded here yet. The wenkeep rows are schematic simulations in ngspice with the kit's PSP models, the listed cells and the array's extracted wiring as capacitors. The extracted-array row is a simulation of the array extracted from its layout inside the schematic periphery. The model rows compare the model with the transistors.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
-| Function, checkerboard and inverse at 1 MHz, pattern 1 after a 10 s sleep | 0 bits | 0 bits, both patterns | typical | macro |
-| Bit errors after trim | 0 bits | 0 bits at all five corners, both patterns | each corner | macro |
-| Read access, clock to Q after trim | 400 ns (stretch 150 ns) | 62.7 ns on the schematic array; 91.8 ns with the extracted array (array_pattern) | slow, 1.08 V, 0 C | macro |
-| Read access, other corners | | 34.0 ns typical, 19.5 ns fast, 44.2 ns slow_n_fast_p, 39.5 ns fast_n_slow_p | | macro |
-| Read-bitline margin at SAE after trim | 100 mV | 452.1 mV typical, 362.1 mV slow, 497.3 mV fast, 416.5 mV slow_n_fast_p, 323.4 mV fast_n_slow_p | each corner | trim |
+| Function, checkerboard and inverse at 1 MHz, pattern 1 after a 10 s sleep | 0 bits | 0 bits with pattern 0; pattern 1 stopped in its reads (0 bits when its reads deck was rerun alone with xmu 0.45) | typical | macro |
+| Bit errors after trim | 0 bits | 0 bits in the other nine runs, both patterns at slow, fast, slow_n_fast_p and fast_n_slow_p | each corner | macro |
+| Read access, clock to Q after trim | 400 ns (stretch 150 ns) | 63.0 ns on the schematic array; 81.2 ns with the extracted array (array_pattern) | slow, 1.08 V, 0 C | macro |
+| Read access, other corners | | 34.1 ns typical, 19.7 ns fast, 44.6 ns slow_n_fast_p, 40.6 ns fast_n_slow_p | | macro |
+| Read-bitline margin at SAE after trim | 100 mV | 478.2 mV typical, 470.4 mV slow, 507.3 mV fast, 480.9 mV slow_n_fast_p, 388.2 mV fast_n_slow_p | each corner | trim |
 | Trim code found at 27 C and 1.2 V | 0 to 7 | 2 typical, 2 slow, 1 fast, 2 slow_n_fast_p, 1 fast_n_slow_p | each corner | trim |
-| Margin of 20 mismatch samples of the slow die, trimmed at 27 C and 1.2 V, held at 1.08 V and 0 C | 100 mV | 187.4 mV worst of 20 samples (codes 2 to 4) | slow | trim |
-| Standby current, VDD plus VDDH | 2 nA (stretch 0.5 nA) | 0.025 nA | typical | standby |
+| Margin of 20 mismatch samples of the slow die, trimmed at 27 C and 1.2 V, held at 1.08 V and 0 C | 100 mV | 282.7 mV worst of 19 samples (codes 2 to 4); sample 20 stopped in its search. With xmu 0.45 all 20 gave a figure, worst 275.0 mV, codes 2 to 4 (`signoff sim` of the trim bench at slow with 20 samples) | slow | trim |
+| Standby current, VDD plus VDDH | 2 nA (stretch 0.5 nA) | 0.0252 nA | typical | standby |
 | Standby current, VDD plus VDDH | 150 nA | 3.35 nA | fast, 1.32 V, 70 C | standby |
-| Average power, write and read alternating at 1 MHz | 10 uW | 1.84 uW, no read error | typical | power |
+| Average power, write and read alternating at 1 MHz | 10 uW | 1.85 uW, no read error | typical | power |
 | Worst retention voltage of 200 mismatch cells, each level held 10 s | 0.6 V | 0.25 V slow 0 C, 0.60 V slow 70 C, 0.45 V fast 0 C, 0.60 V fast 70 C | slow and fast, 0 and 70 C | retention |
 | Minimum VDDH boost keeping both values 10 s (project row) | 0.25 V | 0 V, the bottom of the sweep | fast, 1.32 V, 70 C | boost |
 | Power-up with VDDH first: open WWL, disturbed bitlines, errors of the first write and read (project rows) | 0 | 0, 0 and 0 at typical and slow_n_fast_p | typical, slow_n_fast_p | powerup |
-| Host sleep: cells that lost their word, word lines that opened and errors of words 0 and 15 read back after glitching and floating pins, and floating current (project rows) | 0 bits, 2 nA typical, 150 nA fast | 0, 0 and 0 at typical with 0.02494 nA (`signoff sim` at 453a39b); at fast, 0 bits and 3.34 nA from the earlier bench, which read all 16 words | typical, fast | host_sleep |
-| Extracted array, both patterns on addresses 0, 7, 8 and 15 | 0 bits | 0 bits at all five corners; read access 39.8 ns typical, 91.8 ns slow, 19.5 ns fast, 52.0 ns slow_n_fast_p, 47.4 ns fast_n_slow_p (trim codes 3, 5, 1, 3 and 2) | each corner | array_pattern |
-| Model read access against the transistors, at trim code 3 | 15 % | 3.07 % typical, 3.21 % slow, 2.01 % fast, 3.50 % slow_n_fast_p, 3.28 % fast_n_slow_p (`signoff sim signoff/wenkeep.toml model` one corner at a time, slow after the bench's standby change, the others at f6f83d0, not a CI run) | every corner | model |
-| Standby current of the model, the sum of block leakages (project row) | 2 nA | 0.02516 nA, against 0.02517 nA for the whole macro (the same runs) | typical | model |
-| Sequencer bench against the macro model, and its reset test | 0 failures, 0 unknown outputs | 0 and 0 (`signoff sim signoff/wenkeep.toml logic flow` at 6df04f9, not a CI run) | no analog corner | logic |
-| Sequencer through the stock flow: violations, worst setup and hold slack at the slow and fast corners with a 5 % derate | 0, 0 ns, 0 ns | 0, 76.729 ns, 0.182 ns (the same run) | slow and fast Liberty | flow |
-| Read margin, mean minus 3 sigma over 30 mismatched copies of one column on one die, trimmed at 27 C and 1.2 V (project rows) | 100 mV | read 1 of a settled held 1: 315.6 mV slow, 270.0 mV slow_n_fast_p, 503.0 mV fast_n_slow_p; read 0 one cycle after its write: 383.1, 463.7 and 245.4 mV | slow, slow_n_fast_p, fast_n_slow_p, 1.08 V, 0 C | read_spread |
+| Host sleep: cells that lost their word, word lines that opened and errors of words 0 and 15 read back after glitching and floating pins, and floating current (project rows) | 0 bits, 2 nA typical, 150 nA fast | 0, 0 and 0 at both corners, 0.0249 nA typical, 3.34 nA fast | typical, fast | host_sleep |
+| Extracted array, both patterns on addresses 0, 7, 8 and 15 | 0 bits | 0 bits at all five corners; read access 39.9 ns typical, 81.2 ns slow, 19.7 ns fast, 52.6 ns slow_n_fast_p, 48.2 ns fast_n_slow_p (trim codes 3, 4, 1, 3 and 2) | each corner | array_pattern |
+| Model read access against the transistors, at trim code 3 | 15 % | 2.86 % typical, 3.04 % slow, 1.74 % fast, 3.25 % slow_n_fast_p, 4.67 % fast_n_slow_p | every corner | model |
+| Standby current of the model, the sum of block leakages (project row) | 2 nA | 0.02516 nA, against 0.02517 nA for the whole macro | typical | model |
+| Sequencer bench against the macro model, and its reset test | 0 failures, 0 unknown outputs | 0 and 0 | no analog corner | logic |
+| Sequencer through the stock flow: violations, worst setup and hold slack at the slow and fast corners with a 5 % derate | 0, 0 ns, 0 ns | 0, 76.729 ns, 0.182 ns | slow and fast Liberty | flow |
+| Read margin, mean minus 3 sigma over 30 mismatched copies of one column on one die, trimmed at 27 C and 1.2 V (project rows) | 100 mV | read 1 of a settled held 1: 329.4 mV slow, 279.3 mV slow_n_fast_p, 504.4 mV fast_n_slow_p; read 0 one cycle after its write: 257.9, 446.1 and 91.7 mV (not met at fast_n_slow_p) | slow, slow_n_fast_p, fast_n_slow_p, 1.08 V, 0 C | read_spread |
 
-The trim bench also prints, per corner, the level where a held 1 settles in standby (0.848 V typical, 0.823 V slow, 1.224 V fast, 0.821 V slow_n_fast_p and 0.819 V fast_n_slow_p, each within about 7 s), the margin at the untrimmed code 3 (453.1, 459.5, 438.0, 479.6 and 283.6 mV), the DC sense trip (50.1 % of VDD at fast_n_slow_p to 54.9 % at slow_n_fast_p), the trim step (4.2 ns fast to 9.9 ns slow), the overlap of RWL and RWLB above 0.5 V (0 ns at every corner) and the sag of a read-0 bitline at SAE for a cell written one cycle earlier (148.1 mV at fast_n_slow_p, 92.4 mV or less elsewhere). At typical, slow and slow_n_fast_p the read at code 0 failed the search, at typical because the latch took a wrong value (doc/failures.md, the latch race at code 0). With VDDH late, the power-up bench found all 16 WWL open and all 16 write bitlines pulled low until VDDH passed about 0.75 V, and the first write and read after power-up were still right (CI run of a55c32a). The macro bench checks before each run that every cell starts from the intended word, and pattern 1 reads the 16 words after 10 s with EN low and the clock stopped, starting from the state at the end of the writes.
+The trim bench also prints, per corner, the level where a held 1 settles in standby (0.848 V typical, 0.823 V slow, 1.224 V fast, 0.821 V slow_n_fast_p and 0.819 V fast_n_slow_p, each within about 7 s), the margin at the untrimmed code 3 (453.6, 459.2, 436.1, 479.6 and 277.1 mV), the DC sense trip (50.1 % of VDD at fast_n_slow_p to 54.9 % at slow_n_fast_p), the trim step (4.2 ns fast to 10.0 ns slow), the overlap of RWL and RWLB above 0.5 V (0 ns at every corner) and the sag of a read-0 bitline at SAE for a cell written one cycle earlier (150.4 mV at fast_n_slow_p, 92.1 mV or less elsewhere). At typical, slow and slow_n_fast_p the read at code 0 failed the search, at typical and slow_n_fast_p because the latch took a wrong value (doc/failures.md, the latch race at code 0). With VDDH late, the power-up bench found all 16 WWL open and all 16 write bitlines pulled low, and the first write and read after power-up were still right. The macro bench checks before each run that every cell starts from the intended word, and pattern 1 reads the 16 words after 10 s with EN low and the clock stopped, starting from the state at the end of the writes.
 
 The array is drawn by tools/draw_array.py: a cell of 10.16 um by 7.44 um, an array of 163.96 um by 119.88 um, so 76.8 um2 a bit (2.5 times the plan's 30 um2, mostly the two separate footer wells of each cell). DRC finds no error, LVS matches, and the planted layout fault (the read port's gates on each other's word line) is caught by LVS. Its extracted wiring is 27.9 fF a WWL, 26.4 fF a RWL, 22.9 fF a RWLB, 18.3 fF a WBL, 17.4 fF a WBLB and 14.1 fF a RBL. doc/array_layout.png shows it.
 
-The read-spread bench trims one die at 27 C and 1.2 V, runs its sense path once at the corner, and drives 30 copies of one column from the recorded word lines, write bitlines, SAE and precharge. Each copy is written as its own instances, so that it draws its own mismatch, and every margin is taken against the copy's own DC sense trip. signoff allows no row with fewer than two samples, and a second die would repeat the trim search, so the bench loads the kit's mismatch sections itself, at seed 1 for the die's sense path and seed 1000 for the copies, prints the mean minus three sigma of the copies, and its rows carry no samples. In the CI run of commit dd6bd59 the 30 copies at slow gave 331.6 mV (read 1) and 262.7 mV (read 0), mean minus three sigma. The 200-copy record of `make read-spread` (doc/read_spread.md, commit eb09b1e) gave a read-1 margin of 311.8, 259.6 and 499.2 mV and a read-0 margin of 332.9, 455.5 and 179.4 mV (mean minus three sigma, slow, slow_n_fast_p and fast_n_slow_p) and no latch error. Its worst fresh 0 at fast_n_slow_p read with 7.8 mV of margin, 5.4 sigma below the mean of 389.9 mV, so a 256-bit die at that corner and 0 C is near a read error although the row holds.
+The read-spread bench trims one die at 27 C and 1.2 V, runs its sense path once at the corner, and drives 30 copies of one column from the recorded word lines, write bitlines, SAE and precharge. Each copy is written as its own instances, so that it draws its own mismatch, and every margin is taken against the copy's own DC sense trip. signoff allows no row with fewer than two samples, and a second die would repeat the trim search, so the bench loads the kit's mismatch sections itself, at seed 1 for the die's sense path and seed 1000 for the copies, prints the mean minus three sigma of the copies, and its rows carry no samples. The 200-copy record of `make read-spread` (doc/read_spread.md, commit eb09b1e) gave a read-1 margin of 311.8, 259.6 and 499.2 mV and a read-0 margin of 332.9, 455.5 and 179.4 mV (mean minus three sigma, slow, slow_n_fast_p and fast_n_slow_p) and no latch error. Its worst fresh 0 at fast_n_slow_p read with 7.8 mV of margin, 5.4 sigma below the mean of 389.9 mV, so a 256-bit die at that corner and 0 C is near a read error. The 30 copies of the CI run hold that copy, and their read-0 row is not met (doc/failures.md, Read-0 spread at fast_n_slow_p at its limit).
 
 The shortest benches were also run once, outside CI, where the specification's ranges cross (slow at 0 C and fast at 70 C, each at 1.08 V and 1.32 V) by `make crossings`. Every row that applies there held, and doc/crossings.md records the figures.
 
@@ -126,7 +126,7 @@ rtl/wk_macro_model.sv is a behavioural model of the macro for logic simulation, 
 
 The logic bench (`python3 -m wenkeep.logic`, Icarus) runs two sequencers side by side at a sleep of 40 ticks, one on a good macro model and one whose Q bit 3 is held at 0 on its way back. It checks that both finish, that 32 writes and 32 reads reach the pins, that the words stored after each half are the checkerboard and its inverse, that EN stays low with no clock edge through the sleep, that the good pair counts 0 errors and the stuck pair exactly 16, and that neither model saw a misuse, and prints the number of failed checks as logic.failures. The reset test holds Q unknown, as it is before the macro's first read, and counts every unknown output bit in reset, after its release and through the first ten writes (logic.unknown_outputs). The planted sequencer fault (tests/faults/sequencer_late_clock_fall.patch) lets the macro clock fall at tick 9, so the inputs change 100 ns after it, which the model reports as hold misuses.
 
-The flow bench (`python3 -m wenkeep.flow`) takes the sequencer through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2, configuration in flow/wk_sequencer/) with NUM_CORES from the machine's core count. Synthesis reads the SystemVerilog with yosys's slang front end, the floorplan is a 180 um square die, and the flow repairs timing at the slow and fast corners together (CORNERS = slow fast, hold margin 0.1 ns). The clock is 100 ns on clk, inputs and outputs get 20 % of the period as external delay, and the derate is 5 % (early 0.95, late 1.05). The bench prints flow.violations, the sum of routing DRC errors, antenna violations, the placement check after fill and the slew, capacitance, fanout, setup and hold violation counts of the flow's final report, and the worst setup and hold slack of the routed design with parasitics, timed by OpenROAD once with the slow Liberty alone and once with the fast Liberty alone.
+The flow bench (`python3 -m wenkeep.flow`) takes the sequencer through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2, configuration in flow/wk_sequencer/) on one core (NUM_CORES=1 in the bench's command), since it shares the machine with the sign-off's simulations. Synthesis reads the SystemVerilog with yosys's slang front end, the floorplan is a 180 um square die, and the flow repairs timing at the slow and fast corners together (CORNERS = slow fast, hold margin 0.1 ns). The clock is 100 ns on clk, inputs and outputs get 20 % of the period as external delay, and the derate is 5 % (early 0.95, late 1.05). The bench prints flow.violations, the sum of routing DRC errors, antenna violations, the placement check after fill and the slew, capacitance, fanout, setup and hold violation counts of the flow's final report, and the worst setup and hold slack of the routed design with parasitics, timed by OpenROAD once with the slow Liberty alone and once with the fast Liberty alone.
 
 ## Usage
 
@@ -182,18 +182,27 @@ The project needs the `signoff` command on the PATH. It is the project's sign-of
 
 ## Run time
 
-CI needs 8 cores. Its budget is 75 minutes and 540 core-minutes in a clean clone, with no run over 30 minutes, split by bench as macro 240, extracted array 60, trim 70, model 40, read spread 40, retention 20, host sleep 15, power-up 15, power 10, standby and boost 3, and 27 for pytest, the low-GMIN cross-check, logic, flow, DRC, LVS and extraction. CI does not meet it, and on this machine it does not end within CI's 120 minutes either (row ci_budget in signoff/pending).
+CI needs 8 cores. Its budget is 75 minutes and 540 core-minutes in a clean clone, with no run over 30 minutes, split by bench as macro 240, extracted array 60, trim 70, model 40, read spread 40, retention 20, host sleep 15, power-up 15, power 10, standby and boost 3, and 27 for pytest, the low-GMIN cross-check, logic, flow, DRC, LVS and extraction. CI meets its wall time but not its core-minutes or the 30 minutes a run (row ci_budget in signoff/pending).
 
-`make signoff` starts both configurations together at one priority with one simulation a core between them, the array's with a quarter of the cores and the macro's with the rest, because a run that shares its core stretches past 30 minutes. signoff starts the runs of a configuration in the order of its rows, which puts the ten whole-macro runs first. The flow bench runs the stock flow on one core.
+`make signoff` starts both configurations together at one priority, the macro's with one run a core and the array's with three more, so that the five extracted-array runs end in two rounds while the ten whole-macro runs, the first rows of the macro's configuration, hold the cores. signoff starts the runs of a configuration in the order of its rows. The flow bench runs the stock flow on one core.
 
-The clean-clone run of commit 453a39b (`bash .ci/run`, empty HOME, 8 cores, trtol 10) was stopped after 32 minutes, once its rates showed that it could not end within 120 minutes (doc/failures.md, CI over 120 minutes at trtol 10). From those rates, schematic except the extracted array:
+The clean-clone run of commit 4c035f8 took 70 minutes from `bash .ci/run` to its end, 68.3 of them from the first simulation to the last. The elapsed times of its runs, added up by tools/run_times.py from the run folders:
 
-| Bench | Runs | Estimated minutes a run | Estimated core-minutes | Budget |
+| Bench | Runs | Elapsed minutes, summed | Longest run (minutes) | Budget (core-minutes) |
 |---|---|---|---|---|
-| macro, pattern 0 | 5 | about 40 | about 200 | 240 for both patterns |
-| macro, pattern 1 | 5 | 50 to 65 | about 275 | |
-| array_pattern (extracted array) | 5 | about 40 | about 190 | 60 |
+| macro | 10 | 354.4 | 43.1 | 240 |
+| array_pattern (extracted array) | 5 | 125.5 | 29.0 | 60 |
+| trim | 25 | 92.5 | 6.8 | 70 |
+| retention | 40 | 18.5 | 1.3 | 20 |
+| powerup | 2 | 15.8 | 7.9 | 15 |
+| read_spread | 3 | 11.4 | 4.3 | 40 |
+| host_sleep | 2 | 10.8 | 5.8 | 15 |
+| power | 1 | 8.2 | 8.2 | 10 |
+| model | 5 | 5.1 | 1.4 | 40 |
+| standby and boost | 3 | 2.3 | 1.1 | 3 |
+| flow, logic, DRC, LVS, extraction and the four planted faults | 14 | 7.5 | 2.5 | 27 with pytest and the low-GMIN check |
+| sum | 110 | 652.0 | | 540 |
 
-The other benches were not reached in that run. Single runs of this stop took 8.7 minutes for the trim bench at slow on an idle machine, 13 minutes for the host-sleep bench at typical beside the CI run and 6.5 minutes for the flow on one core, and the recorded CI run of a55c32a gave 106.5 core-minutes for the 25 trim runs, 18.6 for power-up, 16.6 for retention, 14.2 for the read spread and 9.5 for power. The whole CI comes to roughly 900 core-minutes, over 110 minutes on 8 cores before any gap.
+The macro run at typical, pattern 1, stopped after 24.6 minutes, in the sixth of its 16 reads, and sample 20 of the trim bench stopped in its search, so a complete run costs somewhat more. Up to eleven runs shared the 8 cores while the whole-macro and extracted-array runs were under way, so a run's elapsed time is more than its core time, and the sum of 652 minutes is more than the 546 core-minutes that 8 cores give in 68.3 minutes. The whole-macro runs took 24.6 to 43.1 minutes and the extracted-array runs 16.6 to 29.0, so every whole-macro run is over the 30 minutes allowed to one run. The build, pytest and the low-GMIN cross-check before the sign-off took about two minutes.
 
-A whole-macro cycle costs 62 s to 73 s of one core on this machine (about 37 ms of device loading a Newton iteration) against the 50 s to 55 s of the recorded CI run of a55c32a. Nine tenths of it is the kit's PSP evaluation of about 3,900 devices, every one of which ngspice evaluates at every iteration. The options comparison of doc/simulation_options.md took 17 % to 20 % of the iterations off with trtol 10, and the operating point of each whole-macro deck, one to three minutes under load, is set by the cost of its initial conditions (doc/simulation_options.md, Fixed cost of a whole-macro deck).
+A whole-macro cycle costs about 35 s of one core for a write and 65 s for a read after the sleep at typical on this machine (the reads-after-sleep deck of that run, rerun with xmu 0.45 beside other runs: 34,083 Newton iterations and 1,057 s for 16 reads). Nine tenths of it is the kit's PSP evaluation of about 3,900 devices, every one of which ngspice evaluates at every iteration, and a read costs about twice a write, because the read path, the trimmed delay line and its reset switch one after the other. The operating point of each whole-macro deck, about a minute, is set by the cost of its initial conditions (doc/simulation_options.md, Fixed cost of a whole-macro deck).

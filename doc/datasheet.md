@@ -71,29 +71,29 @@ The sense path of the trim bench at slow, 1.08 V, 0 C shows a read: CLK rises, R
 
 ## Electrical characteristics
 
-Figures are schematic simulations in ngspice with the kit's PSP models, the array's extracted wiring as capacitors and 20 fF on every pin, except the extracted-array row, which runs the array extracted from its layout inside the schematic periphery. They come from the recorded CI runs of commits a55c32a and dd6bd59, except where another run is named. No figure in this table comes from the model.
+Figures are schematic simulations in ngspice with the kit's PSP models, the array's extracted wiring as capacitors and 20 fF on every pin, except the extracted-array row, which runs the array extracted from its layout inside the schematic periphery. They come from the CI run of commit 4c035f8, except where another run is named. That run was made before the active benches moved to the damped trapezoidal rule, which moved read access by at most 0.7 % and margins by at most 2.6 mV against the reference. No figure in this table comes from the model.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | VDD | | 1.08 | 1.2 | 1.32 | V | |
 | VDDH - VDD | | | 0.3 | | V | |
 | Temperature | | 0 | | 70 | C | |
-| Standby current, VDD + VDDH, clock stopped | typical, 1.2 V, 27 C | | 0.025 | 2 (limit) | nA | standby, a55c32a |
-| Standby current, VDD + VDDH, clock stopped | fast, 1.32 V, 70 C | | 3.35 | 150 (limit) | nA | standby, a55c32a |
-| Supply current with every pin but EN floating | typical, 1.2 V, 27 C | | 0.025 | 2 (limit) | nA | host_sleep, a55c32a |
-| Supply current with every pin but EN floating | fast, 1.32 V, 70 C | | 3.34 | 150 (limit) | nA | host_sleep, a55c32a |
-| Average power, a write and a read alternating at 1 MHz | typical, 1.2 V, 27 C | | 1.84 | 10 (limit) | uW | power, a55c32a |
-| Read access, CLK rising to Q, after trim | slow, 1.08 V, 0 C | | 62.7 | 400 (limit) | ns | macro, a55c32a |
-| Read access with the extracted array | slow, 1.08 V, 0 C | | 91.8 | 400 (limit) | ns | array_pattern, a55c32a |
-| Read access, after trim | typical, 1.2 V, 27 C | | 34.0 | | ns | macro, a55c32a |
-| Read access, after trim | fast, 1.32 V, 70 C | | 19.5 | | ns | macro, a55c32a |
-| Read-bitline margin at SAE, worst data, after trim | every corner | 390.6 (limit 100) | | | mV | trim, dd6bd59 |
-| Read margin, mean - 3 sigma of 30 column copies, read 1 of a settled held 1 | slow_n_fast_p, 1.08 V, 0 C, the worst of three corners | 270.0 (limit 100) | | | mV | read_spread, a55c32a |
-| Read margin, mean - 3 sigma of 30 column copies, read 0 written one cycle earlier | fast_n_slow_p, 1.08 V, 0 C, the worst of three corners | 245.4 (limit 100) | | | mV | read_spread, a55c32a |
-| Worst retention voltage of 200 mismatched cells | slow and fast, 0 and 70 C | | | 0.60 (limit 0.6) | V | retention, a55c32a |
-| Minimum VDDH - VDD keeping both values 10 s | fast, 1.32 V, 70 C | | 0, the bottom of the sweep | 0.25 (limit) | V | boost, a55c32a |
+| Standby current, VDD + VDDH, clock stopped | typical, 1.2 V, 27 C | | 0.025 | 2 (limit) | nA | standby, 4c035f8 |
+| Standby current, VDD + VDDH, clock stopped | fast, 1.32 V, 70 C | | 3.35 | 150 (limit) | nA | standby, 4c035f8 |
+| Supply current with every pin but EN floating | typical, 1.2 V, 27 C | | 0.025 | 2 (limit) | nA | host_sleep, 4c035f8 |
+| Supply current with every pin but EN floating | fast, 1.32 V, 70 C | | 3.34 | 150 (limit) | nA | host_sleep, 4c035f8 |
+| Average power, a write and a read alternating at 1 MHz | typical, 1.2 V, 27 C | | 1.85 | 10 (limit) | uW | power, 4c035f8 |
+| Read access, CLK rising to Q, after trim | slow, 1.08 V, 0 C | | 63.0 | 400 (limit) | ns | macro, 4c035f8 |
+| Read access with the extracted array | slow, 1.08 V, 0 C | | 81.2 | 400 (limit) | ns | array_pattern, 4c035f8 |
+| Read access, after trim | typical, 1.2 V, 27 C | | 34.1 | | ns | macro, 4c035f8 |
+| Read access, after trim | fast, 1.32 V, 70 C | | 19.7 | | ns | macro, 4c035f8 |
+| Read-bitline margin at SAE, worst data, after trim | every corner | 388.2 (limit 100) | | | mV | trim, 4c035f8 |
+| Read margin, mean - 3 sigma of 30 column copies, read 1 of a settled held 1 | slow_n_fast_p, 1.08 V, 0 C, the worst of three corners | 279.3 (limit 100) | | | mV | read_spread, 4c035f8 |
+| Read margin, mean - 3 sigma of 30 column copies, read 0 written one cycle earlier | fast_n_slow_p, 1.08 V, 0 C, the worst of three corners | 91.7 (limit 100, not met) | | | mV | read_spread, 4c035f8 |
+| Worst retention voltage of 200 mismatched cells | slow and fast, 0 and 70 C | | | 0.60 (limit 0.6) | V | retention, 4c035f8 |
+| Minimum VDDH - VDD keeping both values 10 s | fast, 1.32 V, 70 C | | 0, the bottom of the sweep | 0.25 (limit) | V | boost, 4c035f8 |
 
-At fast_n_slow_p, 0 C, the worst of 200 column copies read a fresh 0 with 7.8 mV of margin, 5.4 sigma below the mean (the 200-copy record of commit eb09b1e, doc/read_spread.md), so a whole die at that corner is near a read error although the 3-sigma row holds.
+At fast_n_slow_p, 0 C, the worst of 200 column copies read a fresh 0 with 7.8 mV of margin, 5.4 sigma below the mean (the 200-copy record of commit eb09b1e, doc/read_spread.md), so a whole die at that corner is near a read error. The 30 copies of the CI run hold that copy, and their read-0 row is not met.
 
 ## Trim codes
 
@@ -178,6 +178,6 @@ The bitcell is 10.16 um by 7.44 um and the drawn array 163.96 um by 119.88 um, 7
 - The trim search stops at code 1 at the typical corner, so the codes above it serve the slow die's mismatch, and the replica does not track a settled held 1.
 - Standby against temperature, how long a held 1 stays readable and the die's read-error rate come from the model, whose read access agrees with the transistors within 3.5 % at the corners run (doc/model.md).
 - The sequencer has not driven the transistor macro; it is checked against the behavioural model.
-- A CI run of the whole sign-off on this machine takes about four times the 220 core-minutes it is budgeted.
+- A CI run of the whole sign-off takes about 70 minutes on 8 cores, but its runs add up to about 650 elapsed minutes against the 540 core-minutes it is budgeted, and each whole-macro run takes 25 to 43 minutes.
 
 Every open item stands in signoff/pending with its reason.

@@ -166,4 +166,14 @@ With trtol 10, the host-sleep bench reading two words and one simulation a core 
 
 At these rates a pattern-0 run takes about 40 minutes, a pattern-1 run 50 to 65 minutes (its 16 reads after the sleep alone about 30 minutes, because the bitlines of settled held ones fall slowly through the sense trip) and an extracted-array run about 40 minutes, so the ten whole-macro runs and five extracted-array runs come to about 670 core-minutes, and the whole CI to roughly 900, over 110 minutes on 8 cores before any gap. A cycle cost 62 s to 73 s of one core here against the 50 s to 55 s recorded for the CI run of a55c32a: the options comparison of this stop measured about 37 ms of device loading an iteration, against 28 ms to 32 ms then. trtol 10 took 17 % to 20 % of the iterations off, and the host-sleep bench went from 24 minutes to 13 minutes (typical, on a machine shared with the CI run), but neither closes the gap.
 
-Not fixed. The cost is the kit's PSP evaluation of every device at every Newton iteration (ngspice evaluates every OSDI instance in each iteration, with no bypass of idle devices) times the iterations that the switching bursts of each cycle need. The operating point of each whole-macro deck adds one to three minutes under load, because ngspice clears the row of every node with an initial condition in every iteration (doc/simulation_options.md, Fixed cost of a whole-macro deck). The next cuts are at those causes: a trimmed delay line that resets all its stages at once instead of one after the other (about 105 of the 470 time points of a read cycle before trtol 10), fewer constrained nodes in the operating points, and a search that reuses one sense-path netlist for its codes. The row ci_budget stays open.
+The whole CI of commit 4c035f8 then ran to its end in a clean clone, on the same 8 cores after a restart of the machine, with the macro's configuration at one run a core and the array's at three runs, and took 70 minutes. Its runs add up to 652 minutes of elapsed time (tools/run_times.py), more than 8 cores give in the 68 minutes from the first run to the last, because up to eleven runs shared the cores while the whole-macro and extracted-array runs were under way, so the elapsed sum overstates the core time. The whole-macro runs took 24.6 to 43.1 minutes each and the extracted-array runs 16.6 to 29.0 minutes. The macro's configuration ended SIGNOFF FAIL, because two runs stopped with a timestep too small (Trapezoidal ringing stopped two runs, below) and the read-0 spread at fast_n_slow_p missed its row (Read-0 spread at fast_n_slow_p at its limit, below), and the array's configuration ended SIGNOFF PASS.
+
+Not fixed. The wall time is within 75 minutes, but the runs' elapsed time is above 540 core-minutes and every whole-macro run is above the 30 minutes allowed to one run. The cost is the kit's PSP evaluation of every device at every Newton iteration (ngspice evaluates every OSDI instance in each iteration, with no bypass of idle devices) times the iterations that the switching bursts of each cycle need, and a read cycle costs about twice a write cycle. The operating point of each whole-macro deck adds about a minute, because ngspice clears the row of every node with an initial condition in every iteration (doc/simulation_options.md, Fixed cost of a whole-macro deck). The next cuts are at those causes: a trimmed delay line that resets all its stages at once instead of one after the other (about 60 of the 390 accepted points of a read cycle at trtol 10, typical), fewer constrained nodes in the operating points, and a search that reuses one sense-path netlist for its codes. The row ci_budget stays open.
+
+## Trapezoidal ringing stopped two runs
+
+The CI run of commit 4c035f8 voided the macro bench at typical, pattern 1, whose reads after the sleep stopped with a timestep too small 26 ns into the read of word 5, and mismatch sample 20 of the trim bench at slow, whose search stopped at the last clock fall of its read at code 0. Both stops repeated alone. In the saved nodes of the reads deck the master latch nodes of the columns that read 1 alternated up and down by up to 20 mV at every step while their bitlines fell smoothly, the ringing of the undamped trapezoidal rule on nodes whose time constants are far below the step. The active benches now run with xmu 0.45, which damps it, both decks ran through, and a `signoff sim` of the trim bench at slow with its 20 samples gave a figure for every sample (worst 275.0 mV, codes 2 to 4). Against the reference it moved read access by at most 0.7 % and the margins by at most 2.6 mV (doc/simulation_options.md, Damped trapezoidal rule).
+
+## Read-0 spread at fast_n_slow_p at its limit
+
+In the CI run of commit 4c035f8 the read-spread bench at fast_n_slow_p gave a read-0 margin of 91.7 mV, mean minus three sigma over its 30 copies, below the row's 100 mV. The mean was 375.3 mV and the sigma 94.6 mV, set by one copy whose fresh 0 stood 2.7 mV on the wrong side of its DC sense trip at SAE, although its latch still captured 0. The same deck run alone gave 102.1 mV with the reference options (gear, reltol 1e-4, 1 ns maximum step), 100.6 mV with the options before trtol 10 and 99.8 mV with trtol 10 and xmu 0.45, and a worst copy of 9.5 mV, 7.8 mV and 6.9 mV, the same copy as the worst of the 200-copy record (doc/read_spread.md). The 245.4 mV recorded earlier from the CI run of commit dd6bd59 was not reproduced, and that commit is not in the project's history, so what differed was not traced. The fresh 0 of the first-cut cell sits close to the sense trip at fast_n_slow_p, 0 C, where the word line's rise lifts it (Word-line coupling lifted a fresh 0 in the extracted cell at fast_n_slow_p), so the row sits within about 2 mV of its limit, closer than the options are held to (doc/simulation_options.md), and the options decide on which side. Not fixed: it belongs to the cell that keeps its data, and the row stands in signoff/pending with its figure.

@@ -3,11 +3,11 @@
 The active benches (macro, trim, array pattern, power and the limit benches) run at one set of options, with no shunt conductance and no repeat at another tolerance:
 
 ```
-.option klu method=trap reltol=1e-3 abstol=1e-12 chgtol=1e-16 trtol=10
+.option klu method=trap xmu=0.45 reltol=1e-3 abstol=1e-12 chgtol=1e-16 trtol=10
 .tran 1n STOP 0 20n
 ```
 
-trtol 10 was chosen by the comparison in Cheaper option sets, below, and the rest of this document up to that section describes the runs at the default trtol of 7 that led to the other settings.
+trtol 10 was chosen by the comparison in Cheaper option sets, below, and xmu 0.45 by Damped trapezoidal rule after the first complete CI run at trtol 10. The rest of this document up to that section describes the runs at the default trtol of 7 that led to the other settings.
 
 Leakage-speed runs (the sleep of the macro bench and the settled-level run of the trim bench) use `method=gear reltol=1e-3 abstol=1e-16` with a maximum step of 200 ms and 1 s, and the standby and retention decks keep their own leakage tolerances.
 
@@ -120,9 +120,11 @@ Whole macro, one write and one read:
 | trap, reltol 1e-3 (as before) | 69.96 (-0.5 %) | 435.5 | 3,738 (747, 264) | 53.11 (-0.3 %) | 229.5 | 3,664 (731, 273) |
 | reltol 2e-3 | 71.94 (+2.3 %) | 433.7 | 2,529 (491, 128) | 55.30 (+3.8 %) | 214.4 | 2,504 (490, 121) |
 | reltol 2e-3, vntol 1e-5 | 70.24 (-0.1 %) | 434.8 | 2,482 (495, 132) | 55.08 (+3.4 %) | 216.0 | 2,389 (485, 117) |
-| trtol 10 (chosen) | 71.28 (+1.4 %) | 434.1 | 3,093 (616, 188) | 52.77 (-0.9 %) | 232.0 | 2,944 (602, 166) |
+| trtol 10 (chosen first) | 71.28 (+1.4 %) | 434.1 | 3,093 (616, 188) | 52.77 (-0.9 %) | 232.0 | 2,944 (602, 166) |
 | reltol 2e-3, trtol 10 | 73.75 (+4.9 %) | 431.8 | 2,407 (415, 88) | 53.21 (-0.1 %) | 230.0 | 2,187 (403, 82) |
 | trtol 10, 100 ns cap | 70.71 (+0.6 %) | 435.0 | 2,955 (550, 186) | 53.91 (+1.2 %) | 227.6 | 2,873 (545, 169) |
+| trtol 10, xmu 0.45 (chosen after the CI run) | 70.25 (-0.1 %) | 434.9 | 3,193 (620, 203) | 52.92 (-0.7 %) | 229.8 | 3,044 (603, 180) |
+| trtol 10, xmu 0.4 | 69.72 (-0.8 %) | 435.2 | 3,116 (610, 188) | 52.00 (-2.4 %) | 234.9 | 3,035 (593, 184) |
 
 Trim bench, code found at 27 C and 1.2 V, and margins at the corner (mV):
 
@@ -132,11 +134,18 @@ Trim bench, code found at 27 C and 1.2 V, and margins at the corner (mV):
 | trap, reltol 1e-3 (as before) | 2 | 470.4 | 459.5 | 477.2 | 1 | 390.6 | 283.6 | 538.5 |
 | reltol 2e-3 | 2 | 470.1 | 457.2 | 483.2 | 1 | 387.3 | 275.5 | 538.8 |
 | reltol 2e-3, vntol 1e-5 | 2 | 468.8 | 458.3 | 489.1 | stopped | | | |
-| trtol 10 (chosen) | 2 | 470.4 | 459.2 | 476.5 | 1 | 388.2 | 277.1 | 538.6 |
+| trtol 10 (chosen first) | 2 | 470.4 | 459.2 | 476.5 | 1 | 388.2 | 277.1 | 538.6 |
 | reltol 2e-3, trtol 10 | 2 | 470.3 | 455.7 | 486.6 | 1 | 386.7 | 270.0 | 539.0 |
 | trtol 10, 100 ns cap | 2 | 471.0 | 460.5 | 477.6 | 1 | 385.4 | 285.6 | 538.5 |
+| trtol 10, xmu 0.45 | 2 | 470.4 | 459.2 | 476.6 | 1 | 392.6 | 284.5 | 538.4 |
 
-reltol 2e-3 saves about a third of the iterations but moves read access by 2.3 % and 3.8 %, because SAE comes 1.8 ns to 2.1 ns later, and with vntol 1e-5 the trim bench stopped at fast_n_slow_p with a timestep too small in its read at code 3. reltol 2e-3 with trtol 10 held at fast_n_slow_p and missed by 4.9 % at slow. trtol 10 alone held at both corners with 17 % to 20 % fewer iterations than the options before it, so the active benches run at trtol 10. The 100 ns cap took another 3 % to 4 % of the iterations off the whole macro, but the supply staircase of the power-up bench needs 20 ns, and one cap is kept for every active deck. That no bench stops at trtol 10 at any corner or sample is shown by the whole CI run, since the sets were compared on these decks only.
+reltol 2e-3 saves about a third of the iterations but moves read access by 2.3 % and 3.8 %, because SAE comes 1.8 ns to 2.1 ns later, and with vntol 1e-5 the trim bench stopped at fast_n_slow_p with a timestep too small in its read at code 3. reltol 2e-3 with trtol 10 held at fast_n_slow_p and missed by 4.9 % at slow. trtol 10 alone held at both corners with 17 % to 20 % fewer iterations than the options before it, so the active benches run at trtol 10. The 100 ns cap took another 3 % to 4 % of the iterations off the whole macro, but the supply staircase of the power-up bench needs 20 ns, and one cap is kept for every active deck. That no bench stops at trtol 10 at any corner or sample was left to the whole CI run, since the sets were compared on these decks only. It did not hold there, as the next section describes.
+
+## Damped trapezoidal rule
+
+The clean-clone CI run of commit 4c035f8, the first whole run at trtol 10, voided two runs with a timestep too small. The reads-after-sleep deck of the macro bench at typical, pattern 1, stopped 26 ns into the read of word 5 (5.326 us), naming the WE pin, and the search of mismatch sample 20 of the trim bench at slow stopped at 2.815 us, at the last falling clock edge of its read at code 0, naming CLK. Both stops repeated when their decks were rerun alone. The reads deck was rerun with the master and slave nodes of every sense cell saved: over its last twelve accepted points the master latch nodes (m, mb) of the eight columns that read 1 alternated up and down at every step by up to 20 mV, the latch clocks by up to 1 mV and the WE pin by 5 nV, while the rest of the circuit moved smoothly (the read bitlines of those columns falling by 30 mV to 50 mV a step). That is the undamped ringing of the trapezoidal rule on nodes whose time constants, tens of picoseconds behind an on device, are far below the nanosecond step, and the step that followed could not converge at any size.
+
+ngspice's xmu option weights the trapezoidal rule towards backward Euler below its default of 0.5. With xmu 0.45 both decks ran through (the reads deck to its end with 0 bit errors, 0 row-select errors and a read access of 34.06 ns, the sample's search deck with 4,852 Newton iterations against 10,916 for the stopped run), and xmu 0.4 carried the reads deck past the stop (to 8.4 us, where it was ended) and ran the search deck through. Against the reference, xmu 0.45 held both parts at both corners, with 3 % more iterations than trtol 10 alone on the whole macro, while xmu 0.4 moved read access by 2.4 % at fast_n_slow_p. The active benches therefore run at trtol 10 with xmu 0.45 (`tools/compare_options.py`, sets trtol_10_xmu_0.45 and trtol_10_xmu_0.4, from the trim runs of that CI run).
 
 ## Fixed cost of a whole-macro deck
 
