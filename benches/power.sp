@@ -3,7 +3,7 @@ wenkeep active power, write and read of one word alternating at 1 MHz
 .include cells/wk_array_load.spice
 .include cells/wk_macro.spice
 .include build/states/power_state.spice
-.option klu method=trap xmu=0.45 reltol=1e-3 abstol=1e-12 chgtol=1e-16 trtol=10
+.option klu method=gear reltol=2e-3 abstol=1e-12 chgtol=1e-16 trtol=10
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vdd + vddh_offset}

@@ -240,6 +240,16 @@ def test_boost_deck_steps_the_offset_from_300_mv_to_0_and_holds_each_step_10_s()
     assert 'echo "min_offset_v = $&lowest"' in BOOST and "let lowest = 0.325" in BOOST
 
 
+# power deck
+
+POWER = (ROOT / "benches" / "power.sp").read_text()
+
+
+def test_power_deck_runs_at_the_active_options():
+    # a plain deck cannot import the options, so its line repeats them
+    assert spice.OPTIONS in POWER.splitlines()
+
+
 # crossings table
 
 sys.path.insert(0, str(ROOT / "tools"))

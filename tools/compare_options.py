@@ -36,6 +36,12 @@ SETS = {
     "trtol_10_step_100": (f".option {BASE} method=trap reltol=1e-3 trtol=10", 100),
     "trtol_10_xmu_0.45": (f".option {BASE} method=trap xmu=0.45 reltol=1e-3 trtol=10", 20),
     "trtol_10_xmu_0.4": (f".option {BASE} method=trap xmu=0.4 reltol=1e-3 trtol=10", 20),
+    "gear": (f".option {BASE} method=gear reltol=1e-3", 20),
+    "gear_trtol_10": (f".option {BASE} method=gear reltol=1e-3 trtol=10", 20),
+    "gear_reltol_2e-3": (f".option {BASE} method=gear reltol=2e-3", 20),
+    "gear_reltol_2e-3_trtol_10": (f".option {BASE} method=gear reltol=2e-3 trtol=10", 20),
+    "gear_reltol_2e-3_trtol_20": (f".option {BASE} method=gear reltol=2e-3 trtol=20", 20),
+    "gear_reltol_3e-3_trtol_10": (f".option {BASE} method=gear reltol=3e-3 trtol=10", 20),
 }
 TRIM_CODE = 3
 TRIP_SHARE = 0.55

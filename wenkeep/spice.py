@@ -15,9 +15,9 @@ LEAVES = ("wk_bitcell", "wk_row_decoder", "wk_row_driver", "wk_precharge", "wk_s
 # the levels above the leaf cells, which the configuration does not list
 LEVELS = ("wk_array", "wk_array_load", "wk_macro")
 
-# trapezoidal with a little damping (xmu 0.45), because plain trap rang on the stiff latch nodes
-# and stopped reads with a timestep too small
-OPTIONS = ".option klu method=trap xmu=0.45 reltol=1e-3 abstol=1e-12 chgtol=1e-16 trtol=10"
+# gear, whose second order damps the stiff latch and delay-line nodes that the trapezoidal rule
+# rang on or stepped across, and which stopped reads with a timestep too small
+OPTIONS = ".option klu method=gear reltol=2e-3 abstol=1e-12 chgtol=1e-16 trtol=10"
 # time step cap of the active benches, for the idle stretches between edges
 MAX_STEP_NS = 20
 # leakage-speed runs (sleep, settled level): picoamperes into femtofarads over seconds

@@ -47,11 +47,11 @@ Inputs are not registered. EN, WE, A and D must be stable from 50 ns before CLK 
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 4c035f8 (`bash .ci/run` beside a copy of the shared folder, with an empty HOME, on 8 cores), except where another run is named. That run ended SIGNOFF PASS for the array's configuration and SIGNOFF FAIL for the macro's, because two runs stopped with a timestep too small (the macro bench at typical, pattern 1, and mismatch sample 20 of the trim bench) and the read-0 spread at fast_n_slow_p missed its row. The stops came from the ringing of the trapezoidal rule, and the active benches now run with xmu 0.45, which moved read access by at most 0.7 % and margins by at most 2.6 mV against the reference (doc/simulation_options.md, Damped trapezoidal rule). No CI run with xmu 0.45 is recorded here yet. The wenkeep rows are schematic simulations in ngspice with the kit's PSP models, the listed cells and the array's extracted wiring as capacitors. The extracted-array row is a simulation of the array extracted from its layout inside the schematic periphery. The model rows compare the model with the transistors.
+Every figure below comes from the clean-clone CI run of commit 4c035f8 (`bash .ci/run` beside a copy of the shared folder, with an empty HOME, on 8 cores), except where another run is named. That run ended SIGNOFF PASS for the array's configuration and SIGNOFF FAIL for the macro's, because two runs stopped with a timestep too small (the macro bench at typical, pattern 1, and mismatch sample 20 of the trim bench) and the read-0 spread at fast_n_slow_p missed its row. The stops came from the ringing of the trapezoidal rule, and the next CI run, of commit faab2b5 with xmu 0.45, voided the macro bench at slow, pattern 1, in the same way, at a step across an edge of the trimmed delay line (doc/failures.md, A read stopped at a delay-line edge under the damped trapezoidal rule). The active benches now run at gear, reltol 2e-3 and trtol 10, which moved read access by at most 0.5 % and margins by at most 7.9 mV against the reference (doc/simulation_options.md, Gear at reltol 2e-3). No CI run at these options is recorded here yet. The wenkeep rows are schematic simulations in ngspice with the kit's PSP models, the listed cells and the array's extracted wiring as capacitors. The extracted-array row is a simulation of the array extracted from its layout inside the schematic periphery. The model rows compare the model with the transistors.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
-| Function, checkerboard and inverse at 1 MHz, pattern 1 after a 10 s sleep | 0 bits | 0 bits with pattern 0; pattern 1 stopped in its reads (0 bits when its reads deck was rerun alone with xmu 0.45) | typical | macro |
+| Function, checkerboard and inverse at 1 MHz, pattern 1 after a 10 s sleep | 0 bits | 0 bits with pattern 0; pattern 1 stopped in its reads (0 bits when its reads deck was rerun alone with xmu 0.45, and with gear at reltol 2e-3 and trtol 10) | typical | macro |
 | Bit errors after trim | 0 bits | 0 bits in the other nine runs, both patterns at slow, fast, slow_n_fast_p and fast_n_slow_p | each corner | macro |
 | Read access, clock to Q after trim | 400 ns (stretch 150 ns) | 63.0 ns on the schematic array; 81.2 ns with the extracted array (array_pattern) | slow, 1.08 V, 0 C | macro |
 | Read access, other corners | | 34.1 ns typical, 19.7 ns fast, 44.6 ns slow_n_fast_p, 40.6 ns fast_n_slow_p | | macro |
@@ -70,13 +70,13 @@ Every figure below comes from the clean-clone CI run of commit 4c035f8 (`bash .c
 | Standby current of the model, the sum of block leakages (project row) | 2 nA | 0.02516 nA, against 0.02517 nA for the whole macro | typical | model |
 | Sequencer bench against the macro model, and its reset test | 0 failures, 0 unknown outputs | 0 and 0 | no analog corner | logic |
 | Sequencer through the stock flow: violations, worst setup and hold slack at the slow and fast corners with a 5 % derate | 0, 0 ns, 0 ns | 0, 76.729 ns, 0.182 ns | slow and fast Liberty | flow |
-| Read margin, mean minus 3 sigma over 30 mismatched copies of one column on one die, trimmed at 27 C and 1.2 V (project rows) | 100 mV | read 1 of a settled held 1: 329.4 mV slow, 279.3 mV slow_n_fast_p, 504.4 mV fast_n_slow_p; read 0 one cycle after its write: 257.9, 446.1 and 91.7 mV (not met at fast_n_slow_p) | slow, slow_n_fast_p, fast_n_slow_p, 1.08 V, 0 C | read_spread |
+| Read margin, mean minus 3 sigma over 30 mismatched copies of one column on one die, trimmed at 27 C and 1.2 V (project rows) | 100 mV | read 1 of a settled held 1: 329.4 mV slow, 279.3 mV slow_n_fast_p, 504.4 mV fast_n_slow_p; read 0 one cycle after its write: 257.9, 446.1 and 91.7 mV (not met at fast_n_slow_p; 99.8 mV in the CI run of faab2b5, and 111.8 mV at gear, reltol 2e-3 and trtol 10 in a `signoff sim` of the bench) | slow, slow_n_fast_p, fast_n_slow_p, 1.08 V, 0 C | read_spread |
 
 The trim bench also prints, per corner, the level where a held 1 settles in standby (0.848 V typical, 0.823 V slow, 1.224 V fast, 0.821 V slow_n_fast_p and 0.819 V fast_n_slow_p, each within about 7 s), the margin at the untrimmed code 3 (453.6, 459.2, 436.1, 479.6 and 277.1 mV), the DC sense trip (50.1 % of VDD at fast_n_slow_p to 54.9 % at slow_n_fast_p), the trim step (4.2 ns fast to 10.0 ns slow), the overlap of RWL and RWLB above 0.5 V (0 ns at every corner) and the sag of a read-0 bitline at SAE for a cell written one cycle earlier (150.4 mV at fast_n_slow_p, 92.1 mV or less elsewhere). At typical, slow and slow_n_fast_p the read at code 0 failed the search, at typical and slow_n_fast_p because the latch took a wrong value (doc/failures.md, the latch race at code 0). With VDDH late, the power-up bench found all 16 WWL open and all 16 write bitlines pulled low, and the first write and read after power-up were still right. The macro bench checks before each run that every cell starts from the intended word, and pattern 1 reads the 16 words after 10 s with EN low and the clock stopped, starting from the state at the end of the writes.
 
 The array is drawn by tools/draw_array.py: a cell of 10.16 um by 7.44 um, an array of 163.96 um by 119.88 um, so 76.8 um2 a bit (2.5 times the plan's 30 um2, mostly the two separate footer wells of each cell). DRC finds no error, LVS matches, and the planted layout fault (the read port's gates on each other's word line) is caught by LVS. Its extracted wiring is 27.9 fF a WWL, 26.4 fF a RWL, 22.9 fF a RWLB, 18.3 fF a WBL, 17.4 fF a WBLB and 14.1 fF a RBL. doc/array_layout.png shows it.
 
-The read-spread bench trims one die at 27 C and 1.2 V, runs its sense path once at the corner, and drives 30 copies of one column from the recorded word lines, write bitlines, SAE and precharge. Each copy is written as its own instances, so that it draws its own mismatch, and every margin is taken against the copy's own DC sense trip. signoff allows no row with fewer than two samples, and a second die would repeat the trim search, so the bench loads the kit's mismatch sections itself, at seed 1 for the die's sense path and seed 1000 for the copies, prints the mean minus three sigma of the copies, and its rows carry no samples. The 200-copy record of `make read-spread` (doc/read_spread.md, commit eb09b1e) gave a read-1 margin of 311.8, 259.6 and 499.2 mV and a read-0 margin of 332.9, 455.5 and 179.4 mV (mean minus three sigma, slow, slow_n_fast_p and fast_n_slow_p) and no latch error. Its worst fresh 0 at fast_n_slow_p read with 7.8 mV of margin, 5.4 sigma below the mean of 389.9 mV, so a 256-bit die at that corner and 0 C is near a read error. The 30 copies of the CI run hold that copy, and their read-0 row is not met (doc/failures.md, Read-0 spread at fast_n_slow_p at its limit).
+The read-spread bench trims one die at 27 C and 1.2 V, runs its sense path once at the corner, and drives 30 copies of one column from the recorded word lines, write bitlines, SAE and precharge. Each copy is written as its own instances, so that it draws its own mismatch, and every margin is taken against the copy's own DC sense trip. signoff allows no row with fewer than two samples, and a second die would repeat the trim search, so the bench loads the kit's mismatch sections itself, at seed 1 for the die's sense path and seed 1000 for the copies, prints the mean minus three sigma of the copies, and its rows carry no samples. The 200-copy record of `make read-spread` (doc/read_spread.md, commit eb09b1e) gave a read-1 margin of 311.8, 259.6 and 499.2 mV and a read-0 margin of 332.9, 455.5 and 179.4 mV (mean minus three sigma, slow, slow_n_fast_p and fast_n_slow_p) and no latch error. Its worst fresh 0 at fast_n_slow_p read with 7.8 mV of margin, 5.4 sigma below the mean of 389.9 mV, so a 256-bit die at that corner and 0 C is near a read error. The 30 copies of the CI run hold that copy, and their read-0 row was not met there; at the present options it is met with 11.8 mV to spare, and with 2.1 mV at the reference options (doc/failures.md, Read-0 spread at fast_n_slow_p at its limit).
 
 The shortest benches were also run once, outside CI, where the specification's ranges cross (slow at 0 C and fast at 70 C, each at 1.08 V and 1.32 V) by `make crossings`. Every row that applies there held, and doc/crossings.md records the figures.
 
@@ -186,23 +186,23 @@ CI needs 8 cores. Its budget is 75 minutes and 540 core-minutes in a clean clone
 
 `make signoff` starts both configurations together at one priority, the macro's with one run a core and the array's with three more, so that the five extracted-array runs end in two rounds while the ten whole-macro runs, the first rows of the macro's configuration, hold the cores. signoff starts the runs of a configuration in the order of its rows. The flow bench runs the stock flow on one core.
 
-The clean-clone run of commit 4c035f8 took 70 minutes from `bash .ci/run` to its end, 68.3 of them from the first simulation to the last. The elapsed times of its runs, added up by tools/run_times.py from the run folders:
+The latest clean-clone run of .ci/run that ran to its end, of commit faab2b5 (trtol 10 with xmu 0.45), took 72.7 minutes from `bash .ci/run` to its end, 70.3 of them from the first simulation to the last, and 536.9 core-minutes of CPU time (user and system time of the whole command, measured by /usr/bin/time outside the repository). The elapsed times of its runs, added up by tools/run_times.py from the run folders:
 
 | Bench | Runs | Elapsed minutes, summed | Longest run (minutes) | Budget (core-minutes) |
 |---|---|---|---|---|
-| macro | 10 | 354.4 | 43.1 | 240 |
-| array_pattern (extracted array) | 5 | 125.5 | 29.0 | 60 |
-| trim | 25 | 92.5 | 6.8 | 70 |
-| retention | 40 | 18.5 | 1.3 | 20 |
-| powerup | 2 | 15.8 | 7.9 | 15 |
-| read_spread | 3 | 11.4 | 4.3 | 40 |
-| host_sleep | 2 | 10.8 | 5.8 | 15 |
-| power | 1 | 8.2 | 8.2 | 10 |
-| model | 5 | 5.1 | 1.4 | 40 |
-| standby and boost | 3 | 2.3 | 1.1 | 3 |
-| flow, logic, DRC, LVS, extraction and the four planted faults | 14 | 7.5 | 2.5 | 27 with pytest and the low-GMIN check |
-| sum | 110 | 652.0 | | 540 |
+| macro | 10 | 366.9 | 46.2 | 240 |
+| array_pattern (extracted array) | 5 | 130.9 | 30.2 | 60 |
+| trim | 25 | 109.4 | 8.2 | 70 |
+| retention | 40 | 16.3 | 1.1 | 20 |
+| powerup | 2 | 14.9 | 7.5 | 15 |
+| read_spread | 3 | 11.0 | 4.4 | 40 |
+| host_sleep | 2 | 10.7 | 5.7 | 15 |
+| power | 1 | 8.3 | 8.3 | 10 |
+| model | 5 | 4.6 | 1.2 | 40 |
+| standby and boost | 3 | 1.6 | 1.0 | 3 |
+| flow, logic, DRC, LVS, extraction and the four planted faults | 14 | 6.4 | 2.0 | 27 with pytest and the low-GMIN check |
+| sum | 110 | 681.1 | | 540 |
 
-The macro run at typical, pattern 1, stopped after 24.6 minutes, in the sixth of its 16 reads, and sample 20 of the trim bench stopped in its search, so a complete run costs somewhat more. Up to eleven runs shared the 8 cores while the whole-macro and extracted-array runs were under way, so a run's elapsed time is more than its core time, and the sum of 652 minutes is more than the 546 core-minutes that 8 cores give in 68.3 minutes. The whole-macro runs took 24.6 to 43.1 minutes and the extracted-array runs 16.6 to 29.0, so every whole-macro run is over the 30 minutes allowed to one run. The build, pytest and the low-GMIN cross-check before the sign-off took about two minutes.
+The macro run at slow, pattern 1, stopped after 31.9 minutes, in the ninth of its 16 reads, so a complete run costs somewhat more. Up to eleven runs shared the 8 cores while the whole-macro and extracted-array runs were under way, so a run's elapsed time is more than its core time, and the sum of 681.1 minutes is more than the 536.9 core-minutes of CPU time. The whole-macro runs took 31.9 to 46.2 minutes and the extracted-array runs up to 30.2, so every whole-macro run is over the 30 minutes allowed to one run. The benches have since moved to gear at reltol 2e-3 and trtol 10, about 16 % more iterations on the comparison's deck, and no CI run at those options is recorded here yet.
 
-A whole-macro cycle costs about 35 s of one core for a write and 65 s for a read after the sleep at typical on this machine (the reads-after-sleep deck of that run, rerun with xmu 0.45 beside other runs: 34,083 Newton iterations and 1,057 s for 16 reads). Nine tenths of it is the kit's PSP evaluation of about 3,900 devices, every one of which ngspice evaluates at every iteration, and a read costs about twice a write, because the read path, the trimmed delay line and its reset switch one after the other. The operating point of each whole-macro deck, about a minute, is set by the cost of its initial conditions (doc/simulation_options.md, Fixed cost of a whole-macro deck).
+A whole-macro cycle costs about 35 s of one core for a write and 65 s for a read after the sleep at typical on this machine (the reads-after-sleep deck of the CI run of 4c035f8, rerun with xmu 0.45 beside other runs: 34,083 Newton iterations and 1,057 s for 16 reads; at gear, reltol 2e-3 and trtol 10, with seven other simulations on the 8 cores: 36,986 iterations and 1,273 s). Nine tenths of it is the kit's PSP evaluation of about 3,900 devices, every one of which ngspice evaluates at every iteration, and a read costs about twice a write, because the read path, the trimmed delay line and its reset switch one after the other. The operating point of each whole-macro deck, about a minute, is set by the cost of its initial conditions (doc/simulation_options.md, Fixed cost of a whole-macro deck).

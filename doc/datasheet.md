@@ -71,7 +71,7 @@ The sense path of the trim bench at slow, 1.08 V, 0 C shows a read: CLK rises, R
 
 ## Electrical characteristics
 
-Figures are schematic simulations in ngspice with the kit's PSP models, the array's extracted wiring as capacitors and 20 fF on every pin, except the extracted-array row, which runs the array extracted from its layout inside the schematic periphery. They come from the CI run of commit 4c035f8, except where another run is named. That run was made before the active benches moved to the damped trapezoidal rule, which moved read access by at most 0.7 % and margins by at most 2.6 mV against the reference. No figure in this table comes from the model.
+Figures are schematic simulations in ngspice with the kit's PSP models, the array's extracted wiring as capacitors and 20 fF on every pin, except the extracted-array row, which runs the array extracted from its layout inside the schematic periphery. They come from the CI run of commit 4c035f8, except where another run is named. That run was made before the active benches moved to gear at reltol 2e-3 and trtol 10, which moved read access by at most 0.5 % and margins by at most 7.9 mV against the reference on the decks of the options comparison. No figure in this table comes from the model.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ Figures are schematic simulations in ngspice with the kit's PSP models, the arra
 | Read access, after trim | fast, 1.32 V, 70 C | | 19.7 | | ns | macro, 4c035f8 |
 | Read-bitline margin at SAE, worst data, after trim | every corner | 388.2 (limit 100) | | | mV | trim, 4c035f8 |
 | Read margin, mean - 3 sigma of 30 column copies, read 1 of a settled held 1 | slow_n_fast_p, 1.08 V, 0 C, the worst of three corners | 279.3 (limit 100) | | | mV | read_spread, 4c035f8 |
-| Read margin, mean - 3 sigma of 30 column copies, read 0 written one cycle earlier | fast_n_slow_p, 1.08 V, 0 C, the worst of three corners | 91.7 (limit 100, not met) | | | mV | read_spread, 4c035f8 |
+| Read margin, mean - 3 sigma of 30 column copies, read 0 written one cycle earlier | fast_n_slow_p, 1.08 V, 0 C, the worst of three corners | 91.7 (limit 100, not met); 111.8 at the present options (`signoff sim` of the bench) | | | mV | read_spread, 4c035f8 |
 | Worst retention voltage of 200 mismatched cells | slow and fast, 0 and 70 C | | | 0.60 (limit 0.6) | V | retention, 4c035f8 |
 | Minimum VDDH - VDD keeping both values 10 s | fast, 1.32 V, 70 C | | 0, the bottom of the sweep | 0.25 (limit) | V | boost, 4c035f8 |
 

@@ -176,4 +176,10 @@ The CI run of commit 4c035f8 voided the macro bench at typical, pattern 1, whose
 
 ## Read-0 spread at fast_n_slow_p at its limit
 
-In the CI run of commit 4c035f8 the read-spread bench at fast_n_slow_p gave a read-0 margin of 91.7 mV, mean minus three sigma over its 30 copies, below the row's 100 mV. The mean was 375.3 mV and the sigma 94.6 mV, set by one copy whose fresh 0 stood 2.7 mV on the wrong side of its DC sense trip at SAE, although its latch still captured 0. The same deck run alone gave 102.1 mV with the reference options (gear, reltol 1e-4, 1 ns maximum step), 100.6 mV with the options before trtol 10 and 99.8 mV with trtol 10 and xmu 0.45, and a worst copy of 9.5 mV, 7.8 mV and 6.9 mV, the same copy as the worst of the 200-copy record (doc/read_spread.md). The 245.4 mV recorded earlier from the CI run of commit dd6bd59 was not reproduced, and that commit is not in the project's history, so what differed was not traced. The fresh 0 of the first-cut cell sits close to the sense trip at fast_n_slow_p, 0 C, where the word line's rise lifts it (Word-line coupling lifted a fresh 0 in the extracted cell at fast_n_slow_p), so the row sits within about 2 mV of its limit, closer than the options are held to (doc/simulation_options.md), and the options decide on which side. Not fixed: it belongs to the cell that keeps its data, and the row stands in signoff/pending with its figure.
+In the CI run of commit 4c035f8 the read-spread bench at fast_n_slow_p gave a read-0 margin of 91.7 mV, mean minus three sigma over its 30 copies, below the row's 100 mV. The mean was 375.3 mV and the sigma 94.6 mV, set by one copy whose fresh 0 stood 2.7 mV on the wrong side of its DC sense trip at SAE, although its latch still captured 0. The same deck run alone gave 102.1 mV with the reference options (gear, reltol 1e-4, 1 ns maximum step), 100.6 mV with the options before trtol 10 and 99.8 mV with trtol 10 and xmu 0.45, and a worst copy of 9.5 mV, 7.8 mV and 6.9 mV, the same copy as the worst of the 200-copy record (doc/read_spread.md). The 245.4 mV recorded earlier from the CI run of commit dd6bd59 was not reproduced, and that commit is not in the project's history, so what differed was not traced. The fresh 0 of the first-cut cell sits close to the sense trip at fast_n_slow_p, 0 C, where the word line's rise lifts it (Word-line coupling lifted a fresh 0 in the extracted cell at fast_n_slow_p), so the row sits within about 2 mV of its limit, closer than the options are held to (doc/simulation_options.md), and the options decide on which side. Not fixed at its cause, which belongs to the cell that keeps its data. In the CI run of commit faab2b5 (xmu 0.45) the row gave 99.8 mV and was again not met. At gear with reltol 2e-3 and trtol 10 (next section) a `signoff sim` of the bench at fast_n_slow_p gave 111.8 mV, and the reference options 102.1 mV, so the row is met at both, with 2.1 mV to spare at the reference, and it has left signoff/pending. The worst copy's fresh 0 still sits within a few millivolts of its trip.
+
+## A read stopped at a delay-line edge under the damped trapezoidal rule
+
+The clean-clone CI run of commit faab2b5 (trtol 10, xmu 0.45; beside a copy of the shared folder, empty HOME, 8 cores) took 72.7 minutes (4,362 s), and its CPU time, measured by /usr/bin/time around `bash .ci/run`, was 32,112 s of user and 99 s of system time, 536.9 core-minutes. Its runs added up to 681.1 elapsed minutes (tools/run_times.py), the whole-macro runs up to 46.2 minutes and the extracted-array runs up to 30.2. The array's configuration ended SIGNOFF PASS. The macro's ended SIGNOFF FAIL: the reads after the sleep at slow, pattern 1, stopped with a timestep too small at 8.345 us, 42 ns into the read of word 8, naming CLK, which voided bit_errors and read_access, and read0_spread gave 99.8 mV at fast_n_slow_p. Every other row was met, trim_mismatch with 20 figures (worst 275.0 mV).
+
+The stopped deck, rerun alone with every node saved, stopped at the same instant, after one accepted step of 2.34 ns that carried the first multiplexer stage of the trimmed delay line through its edge. Nothing rang there. The next time point failed at every step size down to 2.5e-20 s, about 100 Newton iterations at each, and gear at reltol 2e-3 and trtol 20 stopped the same way on the same stage at fast_n_slow_p. ngspice's OSDI glue restarts a failed Newton solve from its last iterate rather than from the last accepted point, so a failure after a step that spans a switching burst is not recovered, and the looser the step control, the more such steps (doc/simulation_options.md, Gear at reltol 2e-3). Fix: the active benches run at gear, reltol 2e-3, trtol 10, whose steps across a burst match those of the settings that never stopped, for 16 % more iterations than xmu 0.45 on the comparison's deck. The stopped reads deck and the typical reads deck that stopped in the CI run of 4c035f8 ran through at these options with 0 bit errors. Whether no run stops at any corner or sample is shown only by a whole CI run.

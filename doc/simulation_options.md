@@ -3,11 +3,11 @@
 The active benches (macro, trim, array pattern, power and the limit benches) run at one set of options, with no shunt conductance and no repeat at another tolerance:
 
 ```
-.option klu method=trap xmu=0.45 reltol=1e-3 abstol=1e-12 chgtol=1e-16 trtol=10
+.option klu method=gear reltol=2e-3 abstol=1e-12 chgtol=1e-16 trtol=10
 .tran 1n STOP 0 20n
 ```
 
-trtol 10 was chosen by the comparison in Cheaper option sets, below, and xmu 0.45 by Damped trapezoidal rule after the first complete CI run at trtol 10. The rest of this document up to that section describes the runs at the default trtol of 7 that led to the other settings.
+gear at reltol 2e-3 and trtol 10 was chosen in Gear at reltol 2e-3, below, after the trapezoidal rule at trtol 10, damped or not, stopped a run in each of two complete CI runs. abstol, chgtol and the 20 ns cap come from the runs at the trapezoidal rule and the default trtol of 7 that the document describes up to Cheaper option sets.
 
 Leakage-speed runs (the sleep of the macro bench and the settled-level run of the trim bench) use `method=gear reltol=1e-3 abstol=1e-16` with a maximum step of 200 ms and 1 s, and the standby and retention decks keep their own leakage tolerances.
 
@@ -125,6 +125,12 @@ Whole macro, one write and one read:
 | trtol 10, 100 ns cap | 70.71 (+0.6 %) | 435.0 | 2,955 (550, 186) | 53.91 (+1.2 %) | 227.6 | 2,873 (545, 169) |
 | trtol 10, xmu 0.45 (chosen after the CI run) | 70.25 (-0.1 %) | 434.9 | 3,193 (620, 203) | 52.92 (-0.7 %) | 229.8 | 3,044 (603, 180) |
 | trtol 10, xmu 0.4 | 69.72 (-0.8 %) | 435.2 | 3,116 (610, 188) | 52.00 (-2.4 %) | 234.9 | 3,035 (593, 184) |
+| gear, reltol 1e-3 | 70.32 (+0.0 %) | 436.5 | 6,104 (1,246, 505) | 53.27 (+0.0 %) | 232.9 | 5,824 (1,191, 474) |
+| gear, reltol 1e-3, trtol 10 | 70.25 (-0.1 %) | 436.7 | 5,324 (1,059, 424) | 53.16 (-0.2 %) | 233.8 | 5,084 (1,017, 398) |
+| gear, reltol 2e-3 | 70.22 (-0.1 %) | 436.8 | 4,430 (886, 350) | 53.10 (-0.3 %) | 234.9 | 4,271 (860, 326) |
+| gear, reltol 2e-3, trtol 10 (chosen after the second CI run) | 70.04 (-0.4 %) | 437.1 | 3,694 (723, 280) | 53.01 (-0.5 %) | 235.6 | 3,546 (705, 255) |
+| gear, reltol 2e-3, trtol 20 | 70.17 (-0.2 %) | 436.4 | 2,534 (460, 128) | stopped at 1.344 us | | |
+| gear, reltol 3e-3, trtol 10 | 70.32 (+0.0 %) | 436.6 | 2,915 (562, 171) | 53.25 (-0.0 %) | 233.8 | 2,824 (560, 163) |
 
 Trim bench, code found at 27 C and 1.2 V, and margins at the corner (mV):
 
@@ -138,6 +144,8 @@ Trim bench, code found at 27 C and 1.2 V, and margins at the corner (mV):
 | reltol 2e-3, trtol 10 | 2 | 470.3 | 455.7 | 486.6 | 1 | 386.7 | 270.0 | 539.0 |
 | trtol 10, 100 ns cap | 2 | 471.0 | 460.5 | 477.6 | 1 | 385.4 | 285.6 | 538.5 |
 | trtol 10, xmu 0.45 | 2 | 470.4 | 459.2 | 476.6 | 1 | 392.6 | 284.5 | 538.4 |
+| gear, reltol 2e-3, trtol 10 | 2 | 472.8 | 461.9 | 476.5 | 1 | 396.4 | 289.8 | 538.6 |
+| gear, reltol 3e-3, trtol 10 | 2 | 472.1 | 461.2 | 478.7 | 1 | 395.9 | 290.2 | 538.7 |
 
 reltol 2e-3 saves about a third of the iterations but moves read access by 2.3 % and 3.8 %, because SAE comes 1.8 ns to 2.1 ns later, and with vntol 1e-5 the trim bench stopped at fast_n_slow_p with a timestep too small in its read at code 3. reltol 2e-3 with trtol 10 held at fast_n_slow_p and missed by 4.9 % at slow. trtol 10 alone held at both corners with 17 % to 20 % fewer iterations than the options before it, so the active benches run at trtol 10. The 100 ns cap took another 3 % to 4 % of the iterations off the whole macro, but the supply staircase of the power-up bench needs 20 ns, and one cap is kept for every active deck. That no bench stops at trtol 10 at any corner or sample was left to the whole CI run, since the sets were compared on these decks only. It did not hold there, as the next section describes.
 
@@ -146,6 +154,14 @@ reltol 2e-3 saves about a third of the iterations but moves read access by 2.3 %
 The clean-clone CI run of commit 4c035f8, the first whole run at trtol 10, voided two runs with a timestep too small. The reads-after-sleep deck of the macro bench at typical, pattern 1, stopped 26 ns into the read of word 5 (5.326 us), naming the WE pin, and the search of mismatch sample 20 of the trim bench at slow stopped at 2.815 us, at the last falling clock edge of its read at code 0, naming CLK. Both stops repeated when their decks were rerun alone. The reads deck was rerun with the master and slave nodes of every sense cell saved: over its last twelve accepted points the master latch nodes (m, mb) of the eight columns that read 1 alternated up and down at every step by up to 20 mV, the latch clocks by up to 1 mV and the WE pin by 5 nV, while the rest of the circuit moved smoothly (the read bitlines of those columns falling by 30 mV to 50 mV a step). That is the undamped ringing of the trapezoidal rule on nodes whose time constants, tens of picoseconds behind an on device, are far below the nanosecond step, and the step that followed could not converge at any size.
 
 ngspice's xmu option weights the trapezoidal rule towards backward Euler below its default of 0.5. With xmu 0.45 both decks ran through (the reads deck to its end with 0 bit errors, 0 row-select errors and a read access of 34.06 ns, the sample's search deck with 4,852 Newton iterations against 10,916 for the stopped run), and xmu 0.4 carried the reads deck past the stop (to 8.4 us, where it was ended) and ran the search deck through. Against the reference, xmu 0.45 held both parts at both corners, with 3 % more iterations than trtol 10 alone on the whole macro, while xmu 0.4 moved read access by 2.4 % at fast_n_slow_p. The active benches therefore run at trtol 10 with xmu 0.45 (`tools/compare_options.py`, sets trtol_10_xmu_0.45 and trtol_10_xmu_0.4, from the trim runs of that CI run).
+
+## Gear at reltol 2e-3
+
+The clean-clone CI run of commit faab2b5, at trtol 10 with xmu 0.45, voided the macro bench at slow, pattern 1: its reads after the sleep stopped with a timestep too small at 8.345 us, 42 ns into the read of word 8, naming CLK. The deck, rerun alone from that run's folder with every node saved, stopped at the same instant. Its last accepted step, 2.34 ns long, carried the first multiplexer stage of the trimmed delay line through its edge: the dummy inverter on the output of that stage's second unit fell from 1.17 V to 0.07 V and the stage's NAND from 1.05 V to 0.18 V within that one step, while nothing rang. The time point after it took 1,313 Newton iterations, about 100 at each of 13 step sizes down to 2.5e-20 s, and none converged. The one write and one read of the comparison at fast_n_slow_p stopped the same way under gear at reltol 2e-3 and trtol 20 (1.344 us, 44 ns after CLK rose, after a 2.5 ns step across the same stage), and itl4 of 10, 30 and 100 left that run's 5,432 iterations and its stop unchanged. So the stop is not the ringing of the trapezoidal rule alone: a step long enough to span a switching burst whose Newton solve then fails is not recovered.
+
+ngspice's public source (src/osdi/osdiload.c and src/maths/ni/niiter.c of the imr/ngspice repository, read for this note; the installed ngspice-45 was not read) shows why a failure can stay unrecovered. A Newton solve that reaches its iteration limit returns with its last iterate in place, and the OSDI glue that evaluates the kit's PSP takes its terminal voltages from that iterate, with no prediction from the accepted points, so each retry at a smaller step starts where the failed one ended rather than from the last accepted point. The runs agree: the two complete CI runs at the trapezoidal rule with reltol 1e-3 and the default trtol of 7 recorded in doc/failures.md (2a1cd63 and 81d3637) had no stop, and the four at looser step control (chgtol 1e-15 in 2857e2c and 3111e54, trtol 10 in 4c035f8 and faab2b5) had one or two each. The cure at the cause is a step control that does not stride across the bursts of a read, without the cost of the trapezoidal rule at trtol 7.
+
+gear's second-order error constant (2/9 against 1/12 for the trapezoidal rule) makes its steps across a burst at reltol 2e-3 and trtol 10 about as fine as the trapezoidal rule's at reltol 1e-3 and trtol 7, and its damping removes the ringing of the stiff latch nodes as well. Against the reference it moved read access by -0.4 % at slow and -0.5 % at fast_n_slow_p and the margins by at most 7.9 mV (the trim bench's margin at code 3, fast_n_slow_p), with 16 % more iterations than trtol 10 with xmu 0.45 on the one write and one read and 1 % to 3 % fewer than the trapezoidal rule at trtol 7 (tables in Cheaper option sets). Looser gear sets were cheaper still, reltol 3e-3 at trtol 10 by another fifth, but trtol 20 stopped at fast_n_slow_p, and the active benches run at the set whose steps match the settings that never stopped. The stopped reads deck of that CI run ran through with it (schematic, on 8 cores shared with seven other simulations): 0 bit errors, 0 row-select errors and 62.14 ns read access, in 40,965 Newton iterations (7,563 accepted and 3,134 rejected points) and 1,402 s. The reads deck of the typical, pattern-1 stop of the CI run of 4c035f8 (Damped trapezoidal rule) gave 0 bit errors, 0 row-select errors and 33.62 ns, in 36,986 Newton iterations and 1,273 s, against 34,083 and 1,057 s at xmu 0.45. `signoff sim` of single benches at these options (schematic): read0_spread 111.8 mV at fast_n_slow_p (99.8 mV at xmu 0.45 in that CI run, 102.1 mV at the reference options), host sleep at typical 0 bit errors, 0.02495 nA and 33.65 ns, power-up at slow_n_fast_p 0 open word lines, 0 disturbed bitlines and 0 bit errors, and power at typical 1.835 uW with no read error (1.847 uW in that CI run). No whole CI run at these options is recorded in this document yet.
 
 ## Fixed cost of a whole-macro deck
 
