@@ -234,9 +234,9 @@ that brings them.
        minutes. The active benches run at the cheapest option set that held against the reference
        (doc/simulation_options.md), and the macro's configuration runs one simulation a core
        beside three of the array's.
-     - Partly met. The clean-clone CI run of commit 4c035f8 took 70 minutes, but its runs added
-       up to 652 elapsed minutes and every whole-macro run took over 30 (README, Run time); row
-       ci_budget is pending.
+     - Not met. The clean-clone CI run of commit 13af496, at the gear options that no longer
+       stop a run, took 88.7 minutes and 671.4 core-minutes, and every whole-macro run took over
+       30 (README, Run time); row ci_budget is pending.
    * - T2
      - A fresh 0 sits at 0.62 V after its write, above the 0.535 V where a held 1 of the same cell
        settles at typical with the low-GMIN build.
@@ -251,7 +251,7 @@ that brings them.
      - Blocks the specification
      - The cell had flipped, and wiring coupled the word lines into the fresh 0. The drawing moves
        the access-gate contact and the RWL track away from q (doc/failures.md).
-     - ``extracted_pattern`` at every corner, 0 bits in the CI run of commit 4c035f8. The macro
+     - ``extracted_pattern`` at every corner, 0 bits in the CI run of commit 13af496. The macro
        rows on the extracted array come with the bitcell phase (row array_in_macro).
    * - T4
      - Reading all 16 words after the host sleep cost about 58 core-minutes for what a check of
@@ -260,14 +260,14 @@ that brings them.
      - The host-sleep bench compares both storage nodes of every cell with the stored word,
        counts every word line that opened, and reads back words 0 and 15.
      - ``host_sleep_bit_errors`` at typical and fast, 0 disturbed cells, 0 opened word lines and
-       0 bit errors at both in the CI run of commit 4c035f8 (schematic), 5.6 and 5.0 minutes a
+       0 bit errors at both in the CI run of commit 13af496 (schematic), 6.1 minutes the longer
        run.
    * - T5
      - A drive of the transistor macro by the sequencer through d_cosim adds cost and no check.
      - Costs CI time
      - Dropped. The transistor benches drive the pins from sources, and the sequencer is checked
        against the behavioural model in Icarus.
-     - ``logic_bench`` and ``logic_reset``, 0 and 0 in the CI run of commit 4c035f8.
+     - ``logic_bench`` and ``logic_reset``, 0 and 0 in the CI run of commit 13af496.
    * - P1
      - The held-1 checks stop at 10 s while a larger cell keeps sagging for hours.
      - Blocks the specification on silicon
@@ -286,14 +286,16 @@ that brings them.
      - Blocks the model row
      - The model bench (wenkeep/model.py) takes access along the replica RWL, the replica
        column's discharge, the delay at the searched code and the latch.
-     - ``model_access`` at every corner, 1.74 % to 4.67 % in the CI run of commit 4c035f8.
+     - ``model_access``, 2.31 % to 3.24 % at four corners in the CI run of commit 13af496; its
+       run at slow_n_fast_p failed on a measure just outside its sweep, and the fixed bench gave
+       3.45 % there (``signoff sim``, schematic).
    * - P4
      - A CI budget of 480 core-minutes does not close once the model and the read spread are in.
      - Blocks landing
      - The budget is 540 core-minutes, split by bench from the recorded all-in costs, with one
        trim per corner in the read spread.
-     - Not met (T1). The model bench took 5.1 and the read spread 11.4 elapsed minutes of that
-       run, within their shares.
+     - Not met (T1). The model bench took 4.1 and the read spread 11.1 elapsed minutes of the CI
+       run of commit 13af496, within their shares.
    * - P5
      - The model's low-GMIN held-1 figure had no source, because signoff loads only the kit's
        build.

@@ -1,4 +1,5 @@
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -238,6 +239,27 @@ def test_boost_deck_steps_the_offset_from_300_mv_to_0_and_holds_each_step_10_s()
         assert float(end) - float(start) == pytest.approx(10.0)
         assert level == same and float(level or 0) == pytest.approx(float(step))
     assert 'echo "min_offset_v = $&lowest"' in BOOST and "let lowest = 0.325" in BOOST
+
+
+# a failed operating point
+
+def fake_ngspice(log_text):
+    def run(command, cwd, stdout, **_):
+        stdout.write(log_text)
+        if "-r" in command:
+            (Path(cwd) / command[command.index("-r") + 1]).write_text("raw")
+        return subprocess.CompletedProcess(command, 0)
+    return run
+
+
+def test_a_deck_with_initial_conditions_fails_when_its_operating_point_falls_back(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice.subprocess, "run", fake_ngspice("Note: Transient op started\n"))
+    deck = "title\n.ic v(xc0_0.q)=0.82\n.tran 1n 10n\n.end\n"
+    with pytest.raises(spice.SimulationError, match="operating point failed"):
+        spice.run(deck, tmp_path, "held")
+    spice.run(deck.replace(".ic v(xc0_0.q)=0.82\n", ""), tmp_path, "free")
+    monkeypatch.setattr(spice.subprocess, "run", fake_ngspice("Note: Dynamic gmin stepping completed\n"))
+    spice.run(deck, tmp_path, "converged")
 
 
 # power deck

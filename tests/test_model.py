@@ -152,3 +152,11 @@ def test_a_measure_missing_from_the_log_fails(tmp_path, monkeypatch):
     assert found == {"long_measure_name_here": 1.5e-9, "other": 2.0}
     with pytest.raises(model_bench.spice.SimulationError, match="missing"):
         model_bench.measured(tmp_path, "case", "", ["missing"])
+
+
+def test_the_current_sweep_passes_vdd_where_six_digits_fall_short():
+    # the trip of the CI run's slow_n_fast_p corner, where the point next to vdd came out below it
+    line = model_bench.current_sweep(0.592875, 1.08)
+    start, stop, step = (float(field) for field in line.split()[2:])
+    points = [start + index * step for index in range(model_bench.CURRENT_POINTS + 1) if start + index * step <= stop]
+    assert points[model_bench.CURRENT_POINTS - 1] < 1.08 < points[-1]

@@ -246,6 +246,16 @@ def port_lines(instance, port_node, renames):
     return lines
 
 
+def current_sweep(trip_v, vdd):
+    """The rbl sweep of the read stack currents, from the trip to one step past vdd.
+
+    Start and step are rounded to six digits, so the point next to vdd can fall just below it;
+    the point past vdd keeps a measure at vdd inside the swept interval.
+    """
+    step = (vdd - trip_v) / (CURRENT_POINTS - 1)
+    return f".dc vrbl {trip_v:.6g} {vdd + 1.5 * step:.6g} {step:.6g}"
+
+
 def read_currents(folder, temp, vdd, held_v, trip_v):
     """Effective read stack current (uA) of a held 1 and of the replica's discharging port over the swing.
 
@@ -259,8 +269,7 @@ def read_currents(folder, temp, vdd, held_v, trip_v):
                          {"xreplica.x0": "xr", "rblr": "rbl", "rwlr": "rwl", "rwlbr": "rwlb"})
     body = [f"vq q 0 {held_v:g}", f"vrwl rwl 0 {high:g}", "vrwlb rwlb 0 0", f"vrbl rbl 0 {vdd:g}", *cell, *replica]
     points = [trip_v + (vdd - trip_v) * index / (CURRENT_POINTS - 1) for index in range(CURRENT_POINTS)]
-    step = (vdd - trip_v) / (CURRENT_POINTS - 1)
-    analysis = [f".dc vrbl {trip_v:.6g} {vdd + step / 2:.6g} {step:.6g}"]
+    analysis = [current_sweep(trip_v, vdd)]
     names = []
     for index, volts in enumerate(points):
         analysis += [f".meas dc cell_{index} find i(vrbl) at={volts:.6g}"]

@@ -15,8 +15,9 @@ LEAVES = ("wk_bitcell", "wk_row_decoder", "wk_row_driver", "wk_precharge", "wk_s
 # the levels above the leaf cells, which the configuration does not list
 LEVELS = ("wk_array", "wk_array_load", "wk_macro")
 
-# gear, whose second order damps the stiff latch and delay-line nodes that the trapezoidal rule
-# rang on or stepped across, and which stopped reads with a timestep too small
+# gear: its steps across the switching bursts of a read are as fine as those of the trapezoidal
+# rule at trtol 7, since a step that spans a burst and then fails to converge is not recovered,
+# and it damps the stiff latch nodes that the trapezoidal rule rang on
 OPTIONS = ".option klu method=gear reltol=2e-3 abstol=1e-12 chgtol=1e-16 trtol=10"
 # time step cap of the active benches, for the idle stretches between edges
 MAX_STEP_NS = 20
@@ -143,6 +144,11 @@ def run(deck, folder, name, raw=True):
     if result.returncode != 0 or failed or (raw and not raw_path.exists()):
         reason = failed.group(0).strip() if failed else f"exit code {result.returncode}"
         raise SimulationError(f"ngspice failed on {deck_path}: {reason}")
+    # a failed operating point falls back to a transient one, which does not hold the deck's
+    # initial conditions, so a deck that starts from stored cells would start from other ones
+    if re.search(r"(?m)^\.ic ", deck) and "Transient op started" in text:
+        raise SimulationError(f"ngspice failed on {deck_path}: its operating point failed, and the "
+                              "transient op that replaced it does not hold the initial conditions")
     return raw_path
 
 

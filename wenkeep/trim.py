@@ -142,7 +142,7 @@ def settled(folder, temp, vdd):
     return levels, instant
 
 
-def transient_deck(code, temp, vdd, held, extra=()):
+def transient_deck(code, temp, vdd, held, extra=(), guess=""):
     stop = len(CYCLES) * PERIOD_NS + 100
     saved = ["clk", "sae", "rwl0", "rwlb0"] + [f"rbl{column}" for column in READ_COLUMNS]
     saved += [f"q{column}" for column in READ_COLUMNS]
@@ -151,8 +151,22 @@ def transient_deck(code, temp, vdd, held, extra=()):
         f"wenkeep sense path, trim code {code}",
         spice.header(temp=temp, vdd=vdd), spice.OPTIONS, spice.netlist(levels=()),
         supplies(vdd), pin_sources(CYCLES, vdd, code, outputs=READ_COLUMNS), sense_path(), initial_state(vdd, held),
-        ".save " + " ".join(f"v({name})" for name in saved),
+        guess, ".save " + " ".join(f"v({name})" for name in saved),
         f".tran 1n {stop:g}n 0 {spice.MAX_STEP_NS:g}n", ".end", ""])
+
+
+def periphery_guess(folder, name, code, temp, vdd):
+    """Operating point of the sense path with its bitcells taken out, as .nodeset lines.
+
+    With only the cells held by .ic, the operating point of the sense path at slow_n_fast_p, 0 C
+    failed on the row driver's level shifter, and ngspice's fallback dropped the held 1.
+    """
+    periphery = "\n".join(line for line in sense_path().splitlines() if not re.match(r"xc\d+_\d+ ", line))
+    deck = "\n".join([
+        f"wenkeep sense path without its cells, trim code {code}, operating point",
+        spice.header(temp=temp, vdd=vdd), spice.OPTIONS, spice.netlist(levels=()),
+        supplies(vdd), pin_sources(CYCLES, vdd, code, outputs=READ_COLUMNS), periphery, ".op", ".end", ""])
+    return spice.starting_levels(measure.operating_point(spice.run(deck, folder, name)))
 
 
 def subcircuits():
@@ -252,7 +266,8 @@ def trips(folder, temp, vdd):
 def reads(folder, code, temp, vdd, trip, held):
     """The reads of one run at one code: margins, latches, SAE times, sag and overlap."""
     name = f"sense_{code}_{temp:g}C_{vdd:g}V"
-    raw = spice.run(transient_deck(code, temp, vdd, held), folder, name)
+    guess = periphery_guess(folder, f"periphery_{code}_{temp:g}C_{vdd:g}V", code, temp, vdd)
+    raw = spice.run(transient_deck(code, temp, vdd, held, guess=guess), folder, name)
     names = ["v(clk)", "v(sae)", "v(rwl0)", "v(rwlb0)"]
     names += [f"v(rbl{column})" for column in READ_COLUMNS] + [f"v(q{column})" for column in READ_COLUMNS]
     wave = measure.load(raw, names)

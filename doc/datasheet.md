@@ -71,29 +71,29 @@ The sense path of the trim bench at slow, 1.08 V, 0 C shows a read: CLK rises, R
 
 ## Electrical characteristics
 
-Figures are schematic simulations in ngspice with the kit's PSP models, the array's extracted wiring as capacitors and 20 fF on every pin, except the extracted-array row, which runs the array extracted from its layout inside the schematic periphery. They come from the CI run of commit 4c035f8, except where another run is named. That run was made before the active benches moved to gear at reltol 2e-3 and trtol 10, which moved read access by at most 0.5 % and margins by at most 7.9 mV against the reference on the decks of the options comparison. No figure in this table comes from the model.
+Figures are schematic simulations in ngspice with the kit's PSP models, the array's extracted wiring as capacitors and 20 fF on every pin, except the extracted-array row, which runs the array extracted from its layout inside the schematic periphery. They come from the CI run of commit 13af496, the first at gear, reltol 2e-3 and trtol 10, except where another run is named. No figure in this table comes from the model.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | VDD | | 1.08 | 1.2 | 1.32 | V | |
 | VDDH - VDD | | | 0.3 | | V | |
 | Temperature | | 0 | | 70 | C | |
-| Standby current, VDD + VDDH, clock stopped | typical, 1.2 V, 27 C | | 0.025 | 2 (limit) | nA | standby, 4c035f8 |
-| Standby current, VDD + VDDH, clock stopped | fast, 1.32 V, 70 C | | 3.35 | 150 (limit) | nA | standby, 4c035f8 |
-| Supply current with every pin but EN floating | typical, 1.2 V, 27 C | | 0.025 | 2 (limit) | nA | host_sleep, 4c035f8 |
-| Supply current with every pin but EN floating | fast, 1.32 V, 70 C | | 3.34 | 150 (limit) | nA | host_sleep, 4c035f8 |
-| Average power, a write and a read alternating at 1 MHz | typical, 1.2 V, 27 C | | 1.85 | 10 (limit) | uW | power, 4c035f8 |
-| Read access, CLK rising to Q, after trim | slow, 1.08 V, 0 C | | 63.0 | 400 (limit) | ns | macro, 4c035f8 |
-| Read access with the extracted array | slow, 1.08 V, 0 C | | 81.2 | 400 (limit) | ns | array_pattern, 4c035f8 |
-| Read access, after trim | typical, 1.2 V, 27 C | | 34.1 | | ns | macro, 4c035f8 |
-| Read access, after trim | fast, 1.32 V, 70 C | | 19.7 | | ns | macro, 4c035f8 |
-| Read-bitline margin at SAE, worst data, after trim | every corner | 388.2 (limit 100) | | | mV | trim, 4c035f8 |
-| Read margin, mean - 3 sigma of 30 column copies, read 1 of a settled held 1 | slow_n_fast_p, 1.08 V, 0 C, the worst of three corners | 279.3 (limit 100) | | | mV | read_spread, 4c035f8 |
-| Read margin, mean - 3 sigma of 30 column copies, read 0 written one cycle earlier | fast_n_slow_p, 1.08 V, 0 C, the worst of three corners | 91.7 (limit 100, not met); 111.8 at the present options (`signoff sim` of the bench) | | | mV | read_spread, 4c035f8 |
-| Worst retention voltage of 200 mismatched cells | slow and fast, 0 and 70 C | | | 0.60 (limit 0.6) | V | retention, 4c035f8 |
-| Minimum VDDH - VDD keeping both values 10 s | fast, 1.32 V, 70 C | | 0, the bottom of the sweep | 0.25 (limit) | V | boost, 4c035f8 |
+| Standby current, VDD + VDDH, clock stopped | typical, 1.2 V, 27 C | | 0.025 | 2 (limit) | nA | standby, 13af496 |
+| Standby current, VDD + VDDH, clock stopped | fast, 1.32 V, 70 C | | 3.35 | 150 (limit) | nA | standby, 13af496 |
+| Supply current with every pin but EN floating | typical, 1.2 V, 27 C | | 0.025 | 2 (limit) | nA | host_sleep, 13af496 |
+| Supply current with every pin but EN floating | fast, 1.32 V, 70 C | | 3.34 | 150 (limit) | nA | host_sleep, 13af496 |
+| Average power, a write and a read alternating at 1 MHz | typical, 1.2 V, 27 C | | 1.84 | 10 (limit) | uW | power, 13af496 |
+| Read access, CLK rising to Q, after trim | slow, 1.08 V, 0 C | | 62.4 | 400 (limit) | ns | macro, 13af496 |
+| Read access with the extracted array | slow, 1.08 V, 0 C | | 91.6 | 400 (limit) | ns | array_pattern, 13af496 |
+| Read access, after trim | typical, 1.2 V, 27 C | | 33.7 | | ns | macro, 13af496 |
+| Read access, after trim | fast, 1.32 V, 70 C | | 19.3 | | ns | macro, 13af496 |
+| Read-bitline margin at SAE, worst data, after trim | every corner | 396.4 (limit 100), fast_n_slow_p; slow_n_fast_p 481.1 from a `signoff sim` of the fixed bench | | | mV | trim, 13af496 |
+| Read margin, mean - 3 sigma of 30 column copies, read 1 of a settled held 1 | slow_n_fast_p, 1.08 V, 0 C, the worst of three corners | 281.6 (limit 100) | | | mV | read_spread, 13af496 |
+| Read margin, mean - 3 sigma of 30 column copies, read 0 written one cycle earlier | fast_n_slow_p, 1.08 V, 0 C, the worst of three corners | 111.8 (limit 100) | | | mV | read_spread, 13af496 |
+| Worst retention voltage of 200 mismatched cells | slow and fast, 0 and 70 C | | | 0.60 (limit 0.6) | V | retention, 13af496 |
+| Minimum VDDH - VDD keeping both values 10 s | fast, 1.32 V, 70 C | | 0, the bottom of the sweep | 0.25 (limit) | V | boost, 13af496 |
 
-At fast_n_slow_p, 0 C, the worst of 200 column copies read a fresh 0 with 7.8 mV of margin, 5.4 sigma below the mean (the 200-copy record of commit eb09b1e, doc/read_spread.md), so a whole die at that corner is near a read error. The 30 copies of the CI run hold that copy, and their read-0 row is not met.
+At fast_n_slow_p, 0 C, the worst of 200 column copies read a fresh 0 with 7.8 mV of margin, 5.4 sigma below the mean (the 200-copy record of commit eb09b1e, doc/read_spread.md), so a whole die at that corner is near a read error. The 30 copies of the CI run hold that copy, which read with 19.7 mV of margin there, and the row was missed in the two CI runs before (91.7 and 99.8 mV): the options move it by about 10 mV.
 
 ## Trim codes
 

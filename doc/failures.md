@@ -182,4 +182,14 @@ In the CI run of commit 4c035f8 the read-spread bench at fast_n_slow_p gave a re
 
 The clean-clone CI run of commit faab2b5 (trtol 10, xmu 0.45; beside a copy of the shared folder, empty HOME, 8 cores) took 72.7 minutes (4,362 s), and its CPU time, measured by /usr/bin/time around `bash .ci/run`, was 32,112 s of user and 99 s of system time, 536.9 core-minutes. Its runs added up to 681.1 elapsed minutes (tools/run_times.py), the whole-macro runs up to 46.2 minutes and the extracted-array runs up to 30.2. The array's configuration ended SIGNOFF PASS. The macro's ended SIGNOFF FAIL: the reads after the sleep at slow, pattern 1, stopped with a timestep too small at 8.345 us, 42 ns into the read of word 8, naming CLK, which voided bit_errors and read_access, and read0_spread gave 99.8 mV at fast_n_slow_p. Every other row was met, trim_mismatch with 20 figures (worst 275.0 mV).
 
-The stopped deck, rerun alone with every node saved, stopped at the same instant, after one accepted step of 2.34 ns that carried the first multiplexer stage of the trimmed delay line through its edge. Nothing rang there. The next time point failed at every step size down to 2.5e-20 s, about 100 Newton iterations at each, and gear at reltol 2e-3 and trtol 20 stopped the same way on the same stage at fast_n_slow_p. ngspice's OSDI glue restarts a failed Newton solve from its last iterate rather than from the last accepted point, so a failure after a step that spans a switching burst is not recovered, and the looser the step control, the more such steps (doc/simulation_options.md, Gear at reltol 2e-3). Fix: the active benches run at gear, reltol 2e-3, trtol 10, whose steps across a burst match those of the settings that never stopped, for 16 % more iterations than xmu 0.45 on the comparison's deck. The stopped reads deck and the typical reads deck that stopped in the CI run of 4c035f8 ran through at these options with 0 bit errors. Whether no run stops at any corner or sample is shown only by a whole CI run.
+The stopped deck, rerun alone with every node saved, stopped at the same instant, after one accepted step of 2.34 ns that carried the first multiplexer stage of the trimmed delay line through its edge. Nothing rang there. The next time point failed at every step size down to 2.5e-20 s, about 100 Newton iterations at each, and gear at reltol 2e-3 and trtol 20 stopped the same way on the same stage at fast_n_slow_p. In ngspice's public source the OSDI glue restarts a failed Newton solve from its last iterate rather than from the last accepted point, so a failure after a step that spans a switching burst is not recovered, and the looser the step control, the more such steps (doc/simulation_options.md, Gear at reltol 2e-3). Fix: the active benches run at gear, reltol 2e-3, trtol 10, whose steps across a burst match those of the settings that never stopped, for 16 % more iterations than xmu 0.45 on the comparison's deck. The stopped reads deck and the typical reads deck that stopped in the CI run of 4c035f8 ran through at these options with 0 bit errors. Whether no run stops at any corner or sample is shown only by a whole CI run.
+
+## Failed operating point of the sense path at slow_n_fast_p
+
+In the clean-clone CI run of commit 13af496, the first at gear, reltol 2e-3 and trtol 10, the trim bench at slow_n_fast_p gave a read-bitline margin of -483.2 mV with two latch errors at 1.08 V and 0 C: the read bitline of the settled held 1 stayed at 1.076 V while RWL was open. The operating point of both corner reads (codes 2 and 3) had failed: direct Newton, gmin stepping (a singular matrix at an inner node of the row driver's level shifter) and source stepping, after which ngspice ran its transient operating point, which does not hold the deck's initial conditions, and the held 1 started at 0.37 V with its qb at 0.24 V. The same deck at the trapezoidal set's reltol of 1e-3 converged after gmin stepping. The bench took the figure as a margin, because nothing checked the start.
+
+Fix: each read of the trim bench first takes the operating point of the sense path with its bitcells taken out and passes it on as nodesets, as the macro bench does for its periphery, and a deck with initial conditions now fails when ngspice falls back to its transient operating point, so that a start from other states than the stored ones is an error rather than a figure. The read-spread bench, which builds its decks on the same sense path, gets the check but not the guess. The bench at slow_n_fast_p then gave code 2, a margin of 481.1 mV after trim and 479.9 mV at code 3 and no latch error, and at typical 480.0 mV, as in the CI run (`signoff sim`, schematic).
+
+## Model bench sweep ended just below VDD
+
+In the same CI run the model bench at slow_n_fast_p failed: its DC sweep of the read stack current ran from the sense trip to half a step past VDD, with start and step rounded to six digits, and at that corner its point next to VDD came out at 1.0799998 V, so the measure at 1.08 V fell outside the sweep. The sweep now runs one and a half steps past VDD. The bench at slow_n_fast_p then gave 3.45 % read-access error (`signoff sim`, schematic).

@@ -159,9 +159,9 @@ ngspice's xmu option weights the trapezoidal rule towards backward Euler below i
 
 The clean-clone CI run of commit faab2b5, at trtol 10 with xmu 0.45, voided the macro bench at slow, pattern 1: its reads after the sleep stopped with a timestep too small at 8.345 us, 42 ns into the read of word 8, naming CLK. The deck, rerun alone from that run's folder with every node saved, stopped at the same instant. Its last accepted step, 2.34 ns long, carried the first multiplexer stage of the trimmed delay line through its edge: the dummy inverter on the output of that stage's second unit fell from 1.17 V to 0.07 V and the stage's NAND from 1.05 V to 0.18 V within that one step, while nothing rang. The time point after it took 1,313 Newton iterations, about 100 at each of 13 step sizes down to 2.5e-20 s, and none converged. The one write and one read of the comparison at fast_n_slow_p stopped the same way under gear at reltol 2e-3 and trtol 20 (1.344 us, 44 ns after CLK rose, after a 2.5 ns step across the same stage), and itl4 of 10, 30 and 100 left that run's 5,432 iterations and its stop unchanged. So the stop is not the ringing of the trapezoidal rule alone: a step long enough to span a switching burst whose Newton solve then fails is not recovered.
 
-ngspice's public source (src/osdi/osdiload.c and src/maths/ni/niiter.c of the imr/ngspice repository, read for this note; the installed ngspice-45 was not read) shows why a failure can stay unrecovered. A Newton solve that reaches its iteration limit returns with its last iterate in place, and the OSDI glue that evaluates the kit's PSP takes its terminal voltages from that iterate, with no prediction from the accepted points, so each retry at a smaller step starts where the failed one ended rather than from the last accepted point. The runs agree: the two complete CI runs at the trapezoidal rule with reltol 1e-3 and the default trtol of 7 recorded in doc/failures.md (2a1cd63 and 81d3637) had no stop, and the four at looser step control (chgtol 1e-15 in 2857e2c and 3111e54, trtol 10 in 4c035f8 and faab2b5) had one or two each. The cure at the cause is a step control that does not stride across the bursts of a read, without the cost of the trapezoidal rule at trtol 7.
+ngspice's public source (src/osdi/osdiload.c and src/maths/ni/niiter.c of the imr/ngspice repository; the source of the installed ngspice-45 was not read) shows why a failure can stay unrecovered. A Newton solve that reaches its iteration limit returns with its last iterate in place, and the OSDI glue that evaluates the kit's PSP takes its terminal voltages from that iterate, with no prediction from the accepted points, so each retry at a smaller step starts where the failed one ended rather than from the last accepted point. The runs agree: the two complete CI runs at the trapezoidal rule with reltol 1e-3 and the default trtol of 7 recorded in doc/failures.md (2a1cd63 and 81d3637) had no stop, and the four at looser step control (chgtol 1e-15 in 2857e2c and 3111e54, trtol 10 in 4c035f8 and faab2b5) had one or two each. The cure at the cause is a step control that does not stride across the bursts of a read, without the cost of the trapezoidal rule at trtol 7.
 
-gear's second-order error constant (2/9 against 1/12 for the trapezoidal rule) makes its steps across a burst at reltol 2e-3 and trtol 10 about as fine as the trapezoidal rule's at reltol 1e-3 and trtol 7, and its damping removes the ringing of the stiff latch nodes as well. Against the reference it moved read access by -0.4 % at slow and -0.5 % at fast_n_slow_p and the margins by at most 7.9 mV (the trim bench's margin at code 3, fast_n_slow_p), with 16 % more iterations than trtol 10 with xmu 0.45 on the one write and one read and 1 % to 3 % fewer than the trapezoidal rule at trtol 7 (tables in Cheaper option sets). Looser gear sets were cheaper still, reltol 3e-3 at trtol 10 by another fifth, but trtol 20 stopped at fast_n_slow_p, and the active benches run at the set whose steps match the settings that never stopped. The stopped reads deck of that CI run ran through with it (schematic, on 8 cores shared with seven other simulations): 0 bit errors, 0 row-select errors and 62.14 ns read access, in 40,965 Newton iterations (7,563 accepted and 3,134 rejected points) and 1,402 s. The reads deck of the typical, pattern-1 stop of the CI run of 4c035f8 (Damped trapezoidal rule) gave 0 bit errors, 0 row-select errors and 33.62 ns, in 36,986 Newton iterations and 1,273 s, against 34,083 and 1,057 s at xmu 0.45. `signoff sim` of single benches at these options (schematic): read0_spread 111.8 mV at fast_n_slow_p (99.8 mV at xmu 0.45 in that CI run, 102.1 mV at the reference options), host sleep at typical 0 bit errors, 0.02495 nA and 33.65 ns, power-up at slow_n_fast_p 0 open word lines, 0 disturbed bitlines and 0 bit errors, and power at typical 1.835 uW with no read error (1.847 uW in that CI run). No whole CI run at these options is recorded in this document yet.
+gear's second-order error constant (2/9 against 1/12 for the trapezoidal rule) makes its steps across a burst at reltol 2e-3 and trtol 10 about as fine as the trapezoidal rule's at reltol 1e-3 and trtol 7, and its damping removes the ringing of the stiff latch nodes as well. Against the reference it moved read access by -0.4 % at slow and -0.5 % at fast_n_slow_p and the margins by at most 7.9 mV (the trim bench's margin at code 3, fast_n_slow_p), with 16 % more iterations than trtol 10 with xmu 0.45 on the one write and one read and 1 % to 3 % fewer than the trapezoidal rule at trtol 7 (tables in Cheaper option sets). Looser gear sets were cheaper still, reltol 3e-3 at trtol 10 by another fifth, but trtol 20 stopped at fast_n_slow_p, and the active benches run at the set whose steps match the settings that never stopped. The stopped reads deck of that CI run ran through with it (schematic, on 8 cores shared with seven other simulations): 0 bit errors, 0 row-select errors and 62.14 ns read access, in 40,965 Newton iterations (7,563 accepted and 3,134 rejected points) and 1,402 s. The reads deck of the typical, pattern-1 stop of the CI run of 4c035f8 (Damped trapezoidal rule) gave 0 bit errors, 0 row-select errors and 33.62 ns, in 36,986 Newton iterations and 1,273 s, against 34,083 and 1,057 s at xmu 0.45. `signoff sim` of single benches at these options (schematic): read0_spread 111.8 mV at fast_n_slow_p (99.8 mV at xmu 0.45 in that CI run, 102.1 mV at the reference options), host sleep at typical 0 bit errors, 0.02495 nA and 33.65 ns, power-up at slow_n_fast_p 0 open word lines, 0 disturbed bitlines and 0 bit errors, and power at typical 1.835 uW with no read error (1.847 uW in that CI run). The clean-clone CI run of commit 13af496, the first at these options, stopped no run: all ten whole-macro runs and all five extracted-array runs read every bit back, the trim bench gave all 20 samples a figure, and every deck ran to its end. It took 88.7 minutes and 671.4 core-minutes of CPU time, about a quarter more than the run of faab2b5 (README, Run time). At slow_n_fast_p the operating point of the trim bench's corner reads failed at these options where the trapezoidal set's had converged, and ngspice's fallback dropped the held 1; the reads now start from the operating point of the sense path without its cells, and a deck with initial conditions whose operating point falls back fails (doc/failures.md, Failed operating point of the sense path at slow_n_fast_p).
 
 ## Fixed cost of a whole-macro deck
 
