@@ -47,7 +47,7 @@ Inputs are not registered. EN, WE, A and D must be stable from 50 ns before CLK 
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 13af496 (`bash .ci/run` beside a copy of the shared folder, with an empty HOME, on 8 cores), the first at gear, reltol 2e-3 and trtol 10 (doc/simulation_options.md, Gear at reltol 2e-3), except where another run is named. That run ended SIGNOFF PASS for the array's configuration and SIGNOFF FAIL for the macro's, on two rows at slow_n_fast_p: the trim bench's corner reads started from a failed operating point that had dropped the held 1 (read-bitline margin -483.2 mV), and the model bench's sweep of the read stack current ended just below VDD, so its measure there failed (doc/failures.md, the two entries after A read stopped at a delay-line edge). Both benches are fixed, and those two figures come from `signoff sim` runs of the fixed benches, as the table says. No run stopped: all ten whole-macro runs and all five extracted-array runs read every bit back. The wenkeep rows are schematic simulations in ngspice with the kit's PSP models, the listed cells and the array's extracted wiring as capacitors. The extracted-array row is a simulation of the array extracted from its layout inside the schematic periphery. The model rows compare the model with the transistors.
+Every figure below comes from the clean-clone CI run of commit b8fb6f9 (`bash .ci/run` beside a copy of the shared folder, with an empty HOME, on 8 cores), at gear, reltol 2e-3 and trtol 10 (doc/simulation_options.md, Gear at reltol 2e-3), except where another run is named. That run ended SIGNOFF PASS for both configurations, and no run stopped: all ten whole-macro runs and all five extracted-array runs read every bit back. The wenkeep rows are schematic simulations in ngspice with the kit's PSP models, the listed cells and the array's extracted wiring as capacitors. The extracted-array row is a simulation of the array extracted from its layout inside the schematic periphery. The model rows compare the model with the transistors.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ Every figure below comes from the clean-clone CI run of commit 13af496 (`bash .c
 | Bit errors after trim | 0 bits | 0 bits in all ten runs, both patterns at every corner | each corner | macro |
 | Read access, clock to Q after trim | 400 ns (stretch 150 ns) | 62.35 ns on the schematic array; 91.55 ns with the extracted array (array_pattern) | slow, 1.08 V, 0 C | macro |
 | Read access, other corners | | 33.67 ns typical, 19.27 ns fast, 43.97 ns slow_n_fast_p, 39.28 ns fast_n_slow_p | | macro |
-| Read-bitline margin at SAE after trim | 100 mV | 480.0 mV typical, 472.8 mV slow, 510.1 mV fast, 396.4 mV fast_n_slow_p; slow_n_fast_p -483.2 mV in that run (failed operating point), 481.1 mV with the fixed bench | each corner | trim |
+| Read-bitline margin at SAE after trim | 100 mV | 480.0 mV typical, 472.6 mV slow, 510.1 mV fast, 481.1 mV slow_n_fast_p, 396.4 mV fast_n_slow_p | each corner | trim |
 | Trim code found at 27 C and 1.2 V | 0 to 7 | 2 typical, 2 slow, 1 fast, 2 slow_n_fast_p, 1 fast_n_slow_p | each corner | trim |
 | Margin of 20 mismatch samples of the slow die, trimmed at 27 C and 1.2 V, held at 1.08 V and 0 C | 100 mV | 276.9 mV worst of 20 samples (codes 2 to 4) | slow | trim |
 | Standby current, VDD plus VDDH | 2 nA (stretch 0.5 nA) | 0.0252 nA | typical | standby |
@@ -66,17 +66,17 @@ Every figure below comes from the clean-clone CI run of commit 13af496 (`bash .c
 | Power-up with VDDH first: open WWL, disturbed bitlines, errors of the first write and read (project rows) | 0 | 0, 0 and 0 at typical and slow_n_fast_p | typical, slow_n_fast_p | powerup |
 | Host sleep: cells that lost their word, word lines that opened and errors of words 0 and 15 read back after glitching and floating pins, and floating current (project rows) | 0 bits, 2 nA typical, 150 nA fast | 0, 0 and 0 at both corners, 0.0250 nA typical, 3.34 nA fast | typical, fast | host_sleep |
 | Extracted array, both patterns on addresses 0, 7, 8 and 15 | 0 bits | 0 bits at all five corners; read access 39.42 ns typical, 91.55 ns slow, 19.31 ns fast, 51.39 ns slow_n_fast_p, 47.09 ns fast_n_slow_p (trim codes 3, 5, 1, 3 and 2) | each corner | array_pattern |
-| Model read access against the transistors, at trim code 3 | 15 % | 3.17 % typical, 2.88 % slow, 2.31 % fast, 3.24 % fast_n_slow_p; slow_n_fast_p void in that run, 3.45 % in a `signoff sim` of the fixed bench | every corner | model |
+| Model read access against the transistors, at trim code 3 | 15 % | 3.17 % typical, 2.88 % slow, 2.31 % fast, 3.45 % slow_n_fast_p, 3.24 % fast_n_slow_p | every corner | model |
 | Standby current of the model, the sum of block leakages (project row) | 2 nA | 0.02516 nA, against 0.02517 nA for the whole macro | typical | model |
 | Sequencer bench against the macro model, and its reset test | 0 failures, 0 unknown outputs | 0 and 0 | no analog corner | logic |
 | Sequencer through the stock flow: violations, worst setup and hold slack at the slow and fast corners with a 5 % derate | 0, 0 ns, 0 ns | 0, 76.729 ns, 0.182 ns | slow and fast Liberty | flow |
 | Read margin, mean minus 3 sigma over 30 mismatched copies of one column on one die, trimmed at 27 C and 1.2 V (project rows) | 100 mV | read 1 of a settled held 1: 331.8 mV slow, 281.6 mV slow_n_fast_p, 505.0 mV fast_n_slow_p; read 0 one cycle after its write: 274.8, 446.4 and 111.8 mV | slow, slow_n_fast_p, fast_n_slow_p, 1.08 V, 0 C | read_spread |
 
-The trim bench also prints, per corner, the level where a held 1 settles in standby (0.848 V typical, 0.823 V slow, 1.224 V fast, 0.821 V slow_n_fast_p and 0.819 V fast_n_slow_p, each within about 7 s), the margin at the untrimmed code 3 (455.4, 461.9, 443.0, 479.9 and 289.8 mV, slow_n_fast_p from the fixed bench), the DC sense trip (50.1 % of VDD at fast_n_slow_p to 54.9 % at slow_n_fast_p), the trim step (4.1 ns fast to 9.8 ns slow), the overlap of RWL and RWLB above 0.5 V (0 ns at every corner) and the sag of a read-0 bitline at SAE for a cell written one cycle earlier (142.3 mV at fast_n_slow_p, 90.4 mV or less elsewhere). At typical, slow and slow_n_fast_p the read at code 0 failed the search, at typical and slow_n_fast_p because the latch took a wrong value (doc/failures.md, the latch race at code 0). With VDDH late, the power-up bench found all 16 WWL open and all 16 write bitlines pulled low, and the first write and read after power-up were still right. The macro bench checks before each run that every cell starts from the intended word, and pattern 1 reads the 16 words after 10 s with EN low and the clock stopped, starting from the state at the end of the writes.
+The trim bench also prints, per corner, the level where a held 1 settles in standby (0.848 V typical, 0.823 V slow, 1.224 V fast, 0.821 V slow_n_fast_p and 0.819 V fast_n_slow_p, each within about 7 s), the margin at the untrimmed code 3 (455.1, 461.9, 443.0, 479.9 and 289.8 mV), the DC sense trip (50.1 % of VDD at fast_n_slow_p to 54.9 % at slow_n_fast_p), the trim step (4.1 ns fast to 9.8 ns slow), the overlap of RWL and RWLB above 0.5 V (0 ns at every corner) and the sag of a read-0 bitline at SAE for a cell written one cycle earlier (142.3 mV at fast_n_slow_p, 90.4 mV or less elsewhere). At typical, slow and slow_n_fast_p the read at code 0 failed the search, at typical and slow_n_fast_p because the latch took a wrong value (doc/failures.md, the latch race at code 0). With VDDH late, the power-up bench found all 16 WWL open and all 16 write bitlines pulled low, and the first write and read after power-up were still right. The macro bench checks before each run that every cell starts from the intended word, and pattern 1 reads the 16 words after 10 s with EN low and the clock stopped, starting from the state at the end of the writes.
 
 The array is drawn by tools/draw_array.py: a cell of 10.16 um by 7.44 um, an array of 163.96 um by 119.88 um, so 76.8 um2 a bit (2.5 times the plan's 30 um2, mostly the two separate footer wells of each cell). DRC finds no error, LVS matches, and the planted layout fault (the read port's gates on each other's word line) is caught by LVS. Its extracted wiring is 27.9 fF a WWL, 26.4 fF a RWL, 22.9 fF a RWLB, 18.3 fF a WBL, 17.4 fF a WBLB and 14.1 fF a RBL. doc/array_layout.png shows it.
 
-The read-spread bench trims one die at 27 C and 1.2 V, runs its sense path once at the corner, and drives 30 copies of one column from the recorded word lines, write bitlines, SAE and precharge. Each copy is written as its own instances, so that it draws its own mismatch, and every margin is taken against the copy's own DC sense trip. signoff allows no row with fewer than two samples, and a second die would repeat the trim search, so the bench loads the kit's mismatch sections itself, at seed 1 for the die's sense path and seed 1000 for the copies, prints the mean minus three sigma of the copies, and its rows carry no samples. The 200-copy record of `make read-spread` (doc/read_spread.md, commit eb09b1e) gave a read-1 margin of 311.8, 259.6 and 499.2 mV and a read-0 margin of 332.9, 455.5 and 179.4 mV (mean minus three sigma, slow, slow_n_fast_p and fast_n_slow_p) and no latch error. Its worst fresh 0 at fast_n_slow_p read with 7.8 mV of margin, 5.4 sigma below the mean of 389.9 mV, so a 256-bit die at that corner and 0 C is near a read error. The 30 copies of the CI run hold that copy (its worst fresh 0 read with 19.7 mV of margin there). Their read-0 row was missed in the CI runs of 4c035f8 and faab2b5 (91.7 and 99.8 mV) and met in that of 13af496 (111.8 mV), and the same deck gave 102.1 mV at the reference options, so the options decide about 10 mV of a row that sits near its limit (doc/failures.md, Read-0 spread at fast_n_slow_p at its limit).
+The read-spread bench trims one die at 27 C and 1.2 V, runs its sense path once at the corner, and drives 30 copies of one column from the recorded word lines, write bitlines, SAE and precharge. Each copy is written as its own instances, so that it draws its own mismatch, and every margin is taken against the copy's own DC sense trip. signoff allows no row with fewer than two samples, and a second die would repeat the trim search, so the bench loads the kit's mismatch sections itself, at seed 1 for the die's sense path and seed 1000 for the copies, prints the mean minus three sigma of the copies, and its rows carry no samples. The 200-copy record of `make read-spread` (doc/read_spread.md, commit eb09b1e) gave a read-1 margin of 311.8, 259.6 and 499.2 mV and a read-0 margin of 332.9, 455.5 and 179.4 mV (mean minus three sigma, slow, slow_n_fast_p and fast_n_slow_p) and no latch error. Its worst fresh 0 at fast_n_slow_p read with 7.8 mV of margin, 5.4 sigma below the mean of 389.9 mV, so a 256-bit die at that corner and 0 C is near a read error. The 30 copies of the CI run hold that copy (its worst fresh 0 read with 19.7 mV of margin there). Their read-0 row was missed in the CI runs of 4c035f8 and faab2b5 (91.7 and 99.8 mV) and met in those of 13af496 and b8fb6f9 (111.8 mV both), and the same deck gave 102.1 mV at the reference options and 100.4 mV to 106.7 mV after changes off the path that it reads, so the row carries about 10 mV of numerical spread and sits near its limit (doc/failures.md, Read-0 spread at fast_n_slow_p at its limit).
 
 The shortest benches were also run once, outside CI, where the specification's ranges cross (slow at 0 C and fast at 70 C, each at 1.08 V and 1.32 V) by `make crossings`. Every row that applies there held, and doc/crossings.md records the figures.
 
@@ -182,27 +182,27 @@ The project needs the `signoff` command on the PATH. It is the project's sign-of
 
 ## Run time
 
-CI needs 8 cores. Its budget is 75 minutes and 540 core-minutes in a clean clone, with no run over 30 minutes, split by bench as macro 240, extracted array 60, trim 70, model 40, read spread 40, retention 20, host sleep 15, power-up 15, power 10, standby and boost 3, and 27 for pytest, the low-GMIN cross-check, logic, flow, DRC, LVS and extraction. CI meets none of the three at present: its last run took 88.7 minutes and 671.4 core-minutes, and every whole-macro run took over 30 minutes (row ci_budget in signoff/pending). It still ends well within CI's 120 minutes on 8 cores.
+CI needs 8 cores. Its budget is 75 minutes and 540 core-minutes in a clean clone, with no run over 30 minutes, split by bench as macro 240, extracted array 60, trim 70, model 40, read spread 40, retention 20, host sleep 15, power-up 15, power 10, standby and boost 3, and 27 for pytest, the low-GMIN cross-check, logic, flow, DRC, LVS and extraction. CI meets none of the three at present: its last run took 76.4 minutes and 568.8 core-minutes, and every whole-macro run took over 30 minutes (row ci_budget in signoff/pending). It still ends well within CI's 120 minutes on 8 cores.
 
 `make signoff` starts both configurations together at one priority, the macro's with one run a core and the array's with three more, so that the five extracted-array runs end in two rounds while the ten whole-macro runs, the first rows of the macro's configuration, hold the cores. signoff starts the runs of a configuration in the order of its rows. The flow bench runs the stock flow on one core.
 
-The clean-clone run of commit 13af496 (gear, reltol 2e-3, trtol 10) took 88.7 minutes (5,320 s) from `bash .ci/run` to its end, 85.5 of them from the first simulation to the last, and 671.4 core-minutes of CPU time (40,175 s of user and 111 s of system time of the whole command, measured by /usr/bin/time outside the repository). The elapsed times of its runs, added up by tools/run_times.py from the run folders:
+The clean-clone run of commit b8fb6f9 (gear, reltol 2e-3, trtol 10) took 76.4 minutes (4,586 s) from `bash .ci/run` to its end, 74.1 of them from the first simulation to the last, and 568.8 core-minutes of CPU time (34,022 s of user and 105 s of system time of the whole command, measured by /usr/bin/time outside the repository). The elapsed times of its runs, added up by tools/run_times.py from the run folders:
 
 | Bench | Runs | Elapsed minutes, summed | Longest run (minutes) | Budget (core-minutes) |
 |---|---|---|---|---|
-| macro | 10 | 479.7 | 55.4 | 240 |
-| array_pattern (extracted array) | 5 | 165.5 | 41.1 | 60 |
-| trim | 25 | 112.0 | 11.3 | 70 |
-| retention | 40 | 17.5 | 1.2 | 20 |
-| powerup | 2 | 15.9 | 8.0 | 15 |
-| host_sleep | 2 | 11.4 | 6.1 | 15 |
-| read_spread | 3 | 11.1 | 4.5 | 40 |
-| power | 1 | 9.3 | 9.3 | 10 |
-| model | 5 | 4.1 | 1.5 | 40 |
-| standby and boost | 3 | 2.5 | 1.4 | 3 |
-| flow, logic, DRC, LVS, extraction and the four planted faults | 14 | 6.9 | 2.3 | 27 with pytest and the low-GMIN check |
-| sum | 110 | 835.9 | | 540 |
+| macro | 10 | 409.8 | 46.9 | 240 |
+| array_pattern (extracted array) | 5 | 137.6 | 31.5 | 60 |
+| trim | 25 | 84.2 | 5.6 | 70 |
+| powerup | 2 | 16.6 | 8.4 | 15 |
+| retention | 40 | 15.4 | 1.0 | 20 |
+| host_sleep | 2 | 10.7 | 5.7 | 15 |
+| read_spread | 3 | 10.6 | 4.2 | 40 |
+| power | 1 | 9.5 | 9.5 | 10 |
+| model | 5 | 3.9 | 1.2 | 40 |
+| standby and boost | 3 | 1.6 | 0.9 | 3 |
+| flow, logic, DRC, LVS, extraction and the four planted faults | 14 | 6.4 | 1.9 | 27 with pytest and the low-GMIN check |
+| sum | 110 | 706.3 | | 540 |
 
-Up to eleven runs shared the 8 cores while the whole-macro and extracted-array runs were under way, so a run's elapsed time is more than its core time, and the sum of 835.9 minutes is more than the 671.4 core-minutes of CPU time. The whole-macro runs took up to 55.4 minutes and the extracted-array runs up to 41.1, and the last two whole-macro runs started only when the first ones ended, 46 minutes in, so CI misses its 75 minutes, its 540 core-minutes and its 30 minutes a run (row ci_budget in signoff/pending). The run before, of commit faab2b5 at trtol 10 with xmu 0.45, took 72.7 minutes and 536.9 core-minutes, with one whole-macro run stopped (doc/failures.md, A read stopped at a delay-line edge under the damped trapezoidal rule): gear costs about a quarter more CPU time on the whole CI than that set, more than the 16 % that the one write and one read of the comparison showed.
+Up to eleven runs shared the 8 cores while the whole-macro and extracted-array runs were under way, so a run's elapsed time is more than its core time, and the sum of 706.3 minutes is more than the 568.8 core-minutes of CPU time. The whole-macro runs took 36.2 to 46.9 minutes and the extracted-array runs 23.5 to 31.5. The two whole-macro runs at fast_n_slow_p started only when the two at fast ended, 36 and 37 minutes in, and ended 70 and 73 minutes in, so they set the length of the whole run. The run of 13af496 at the same options took 88.7 minutes and 671.4 core-minutes, with whole-macro runs up to 55.4 minutes. The whole-macro decks are the same in both commits, so runs of the same decks on this machine spread by more than a tenth from one CI run to the next. The run before, of commit faab2b5 at trtol 10 with xmu 0.45, took 72.7 minutes and 536.9 core-minutes, with one whole-macro run stopped (doc/failures.md, A read stopped at a delay-line edge under the damped trapezoidal rule).
 
 A whole-macro cycle costs about 35 s of one core for a write and 65 s for a read after the sleep at typical on this machine (the reads-after-sleep deck of the CI run of 4c035f8, rerun with xmu 0.45 beside other runs: 34,083 Newton iterations and 1,057 s for 16 reads; at gear, reltol 2e-3 and trtol 10, with seven other simulations on the 8 cores: 36,986 iterations and 1,273 s). Nine tenths of it is the kit's PSP evaluation of about 3,900 devices, every one of which ngspice evaluates at every iteration, and a read costs about twice a write, because the read path, the trimmed delay line and its reset switch one after the other. The operating point of each whole-macro deck, about a minute, is set by the cost of its initial conditions (doc/simulation_options.md, Fixed cost of a whole-macro deck).

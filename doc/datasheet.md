@@ -71,43 +71,43 @@ The sense path of the trim bench at slow, 1.08 V, 0 C shows a read: CLK rises, R
 
 ## Electrical characteristics
 
-Figures are schematic simulations in ngspice with the kit's PSP models, the array's extracted wiring as capacitors and 20 fF on every pin, except the extracted-array row, which runs the array extracted from its layout inside the schematic periphery. They come from the CI run of commit 13af496, the first at gear, reltol 2e-3 and trtol 10, except where another run is named. No figure in this table comes from the model.
+Figures are schematic simulations in ngspice with the kit's PSP models, the array's extracted wiring as capacitors and 20 fF on every pin, except the extracted-array row, which runs the array extracted from its layout inside the schematic periphery. They come from the CI run of commit b8fb6f9, at gear, reltol 2e-3 and trtol 10, which ended SIGNOFF PASS for both configurations, except where another run is named. No figure in this table comes from the model.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | VDD | | 1.08 | 1.2 | 1.32 | V | |
 | VDDH - VDD | | | 0.3 | | V | |
 | Temperature | | 0 | | 70 | C | |
-| Standby current, VDD + VDDH, clock stopped | typical, 1.2 V, 27 C | | 0.025 | 2 (limit) | nA | standby, 13af496 |
-| Standby current, VDD + VDDH, clock stopped | fast, 1.32 V, 70 C | | 3.35 | 150 (limit) | nA | standby, 13af496 |
-| Supply current with every pin but EN floating | typical, 1.2 V, 27 C | | 0.025 | 2 (limit) | nA | host_sleep, 13af496 |
-| Supply current with every pin but EN floating | fast, 1.32 V, 70 C | | 3.34 | 150 (limit) | nA | host_sleep, 13af496 |
-| Average power, a write and a read alternating at 1 MHz | typical, 1.2 V, 27 C | | 1.84 | 10 (limit) | uW | power, 13af496 |
-| Read access, CLK rising to Q, after trim | slow, 1.08 V, 0 C | | 62.4 | 400 (limit) | ns | macro, 13af496 |
-| Read access with the extracted array | slow, 1.08 V, 0 C | | 91.6 | 400 (limit) | ns | array_pattern, 13af496 |
-| Read access, after trim | typical, 1.2 V, 27 C | | 33.7 | | ns | macro, 13af496 |
-| Read access, after trim | fast, 1.32 V, 70 C | | 19.3 | | ns | macro, 13af496 |
-| Read-bitline margin at SAE, worst data, after trim | every corner | 396.4 (limit 100), fast_n_slow_p; slow_n_fast_p 481.1 from a `signoff sim` of the fixed bench | | | mV | trim, 13af496 |
-| Read margin, mean - 3 sigma of 30 column copies, read 1 of a settled held 1 | slow_n_fast_p, 1.08 V, 0 C, the worst of three corners | 281.6 (limit 100) | | | mV | read_spread, 13af496 |
-| Read margin, mean - 3 sigma of 30 column copies, read 0 written one cycle earlier | fast_n_slow_p, 1.08 V, 0 C, the worst of three corners | 111.8 (limit 100) | | | mV | read_spread, 13af496 |
-| Worst retention voltage of 200 mismatched cells | slow and fast, 0 and 70 C | | | 0.60 (limit 0.6) | V | retention, 13af496 |
-| Minimum VDDH - VDD keeping both values 10 s | fast, 1.32 V, 70 C | | 0, the bottom of the sweep | 0.25 (limit) | V | boost, 13af496 |
+| Standby current, VDD + VDDH, clock stopped | typical, 1.2 V, 27 C | | 0.025 | 2 (limit) | nA | standby, b8fb6f9 |
+| Standby current, VDD + VDDH, clock stopped | fast, 1.32 V, 70 C | | 3.35 | 150 (limit) | nA | standby, b8fb6f9 |
+| Supply current with every pin but EN floating | typical, 1.2 V, 27 C | | 0.025 | 2 (limit) | nA | host_sleep, b8fb6f9 |
+| Supply current with every pin but EN floating | fast, 1.32 V, 70 C | | 3.34 | 150 (limit) | nA | host_sleep, b8fb6f9 |
+| Average power, a write and a read alternating at 1 MHz | typical, 1.2 V, 27 C | | 1.84 | 10 (limit) | uW | power, b8fb6f9 |
+| Read access, CLK rising to Q, after trim | slow, 1.08 V, 0 C | | 62.4 | 400 (limit) | ns | macro, b8fb6f9 |
+| Read access with the extracted array | slow, 1.08 V, 0 C | | 91.6 | 400 (limit) | ns | array_pattern, b8fb6f9 |
+| Read access, after trim | typical, 1.2 V, 27 C | | 33.7 | | ns | macro, b8fb6f9 |
+| Read access, after trim | fast, 1.32 V, 70 C | | 19.3 | | ns | macro, b8fb6f9 |
+| Read-bitline margin at SAE, worst data, after trim | every corner | 396.4 (limit 100), fast_n_slow_p | | | mV | trim, b8fb6f9 |
+| Read margin, mean - 3 sigma of 30 column copies, read 1 of a settled held 1 | slow_n_fast_p, 1.08 V, 0 C, the worst of three corners | 281.6 (limit 100) | | | mV | read_spread, b8fb6f9 |
+| Read margin, mean - 3 sigma of 30 column copies, read 0 written one cycle earlier | fast_n_slow_p, 1.08 V, 0 C, the worst of three corners | 111.8 (limit 100) | | | mV | read_spread, b8fb6f9 |
+| Worst retention voltage of 200 mismatched cells | slow and fast, 0 and 70 C | | | 0.60 (limit 0.6) | V | retention, b8fb6f9 |
+| Minimum VDDH - VDD keeping both values 10 s | fast, 1.32 V, 70 C | | 0, the bottom of the sweep | 0.25 (limit) | V | boost, b8fb6f9 |
 
-At fast_n_slow_p, 0 C, the worst of 200 column copies read a fresh 0 with 7.8 mV of margin, 5.4 sigma below the mean (the 200-copy record of commit eb09b1e, doc/read_spread.md), so a whole die at that corner is near a read error. The 30 copies of the CI run hold that copy, which read with 19.7 mV of margin there, and the row was missed in the two CI runs before (91.7 and 99.8 mV): the options move it by about 10 mV.
+At fast_n_slow_p, 0 C, the worst of 200 column copies read a fresh 0 with 7.8 mV of margin, 5.4 sigma below the mean (the 200-copy record of commit eb09b1e, doc/read_spread.md), so a whole die at that corner is near a read error. The 30 copies of the CI run hold that copy, which read with 19.7 mV of margin there. The row was missed in the CI runs of 4c035f8 and faab2b5 (91.7 and 99.8 mV) and met in those of 13af496 and b8fb6f9 (111.8 mV): options and changes off its path move it by about 10 mV.
 
 ## Trim codes
 
-The search at 27 C and 1.2 V returned these codes in the trim bench (dd6bd59, schematic). The margin is the worst read-bitline margin at SAE at the corner's own supply and temperature with the code found.
+The search at 27 C and 1.2 V returned these codes in the trim bench (CI run of b8fb6f9, schematic). The margin is the worst read-bitline margin at SAE at the corner's own supply and temperature with the code found.
 
 | Corner | First passing code | Code to use | Margin after trim (mV) | Margin at code 3 (mV) |
 |---|---|---|---|---|
-| typical | 1 | 2 | 477.9 | 453.1 |
-| slow | 1 | 2 | 470.4 | 459.5 |
-| fast | 0 | 1 | 507.3 | 438.0 |
-| slow_n_fast_p | 1 | 2 | 480.9 | 479.6 |
-| fast_n_slow_p | 0 | 1 | 390.6 | 283.6 |
+| typical | 1 | 2 | 480.0 | 455.1 |
+| slow | 1 | 2 | 472.6 | 461.9 |
+| fast | 0 | 1 | 510.1 | 443.0 |
+| slow_n_fast_p | 1 | 2 | 481.1 | 479.9 |
+| fast_n_slow_p | 0 | 1 | 396.4 | 289.8 |
 
-Over the 20 fixed-seed mismatch samples of the slow die, trimmed at 27 C and 1.2 V and read at 1.08 V and 0 C, the code to use was 2 in eight samples, 3 in ten and 4 in two, and the worst margin after trim was 280.2 mV. The extracted array needs one to three codes more than the schematic (codes 3, 5, 1, 3 and 2 at the five corners in the same order, array_pattern, a55c32a), because its read bitlines carry the drawn wiring.
+Over the 20 fixed-seed mismatch samples of the slow die, trimmed at 27 C and 1.2 V and read at 1.08 V and 0 C, the code to use was 2 in seven samples, 3 in eleven and 4 in two, and the worst margin after trim was 276.9 mV. The extracted array needs one to three codes more than the schematic (codes 3, 5, 1, 3 and 2 at the five corners in the same order, array_pattern, b8fb6f9), because its read bitlines carry the drawn wiring.
 
 The plots of margin, retention voltage and standby are drawn by tools/plot_datasheet.py from the values of `signoff sim` runs of the trim bench (five corners, no mismatch samples), the retention bench (its 40 runs) and the standby bench at 22d38f9, schematic.
 
@@ -178,6 +178,6 @@ The bitcell is 10.16 um by 7.44 um and the drawn array 163.96 um by 119.88 um, 7
 - The trim search stops at code 1 at the typical corner, so the codes above it serve the slow die's mismatch, and the replica does not track a settled held 1.
 - Standby against temperature, how long a held 1 stays readable and the die's read-error rate come from the model, whose read access agrees with the transistors within 3.5 % at the corners run (doc/model.md).
 - The sequencer has not driven the transistor macro; it is checked against the behavioural model.
-- A CI run of the whole sign-off takes about 70 minutes on 8 cores, but its runs add up to about 650 elapsed minutes against the 540 core-minutes it is budgeted, and each whole-macro run takes 25 to 43 minutes.
+- A CI run of the whole sign-off takes about 76 minutes on 8 cores and 569 core-minutes of CPU time, against a budget of 75 minutes and 540 core-minutes, and each whole-macro run takes 36 to 47 minutes, against 30 (CI run of b8fb6f9).
 
 Every open item stands in signoff/pending with its reason.

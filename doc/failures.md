@@ -193,3 +193,13 @@ Fix: each read of the trim bench first takes the operating point of the sense pa
 ## Model bench sweep ended just below VDD
 
 In the same CI run the model bench at slow_n_fast_p failed: its DC sweep of the read stack current ran from the sense trip to half a step past VDD, with start and step rounded to six digits, and at that corner its point next to VDD came out at 1.0799998 V, so the measure at 1.08 V fell outside the sweep. The sweep now runs one and a half steps past VDD. The bench at slow_n_fast_p then gave 3.45 % read-access error (`signoff sim`, schematic).
+
+## Reads after sleep stopped at gear, reltol 3e-3
+
+The CI run of commit b8fb6f9 passed, but it took 76.4 minutes and 568.8 core-minutes, its whole-macro runs up to 46.9 minutes and its extracted-array runs up to 31.5 (README, Run time). The options comparison had left gear at reltol 3e-3 and trtol 10 within its limits on one write and one read, with about a fifth fewer iterations than reltol 2e-3. On the first three reads after the sleep at slow, pattern 1 (that run's deck cut to 3.1 us, schematic), it stopped with a timestep too small at 2.345 us, at the last multiplexer stage of the trimmed delay line, where reltol 2e-3 ran through. So the options stay as they are.
+
+The same deck showed where a read cycle spends its time: about 470 accepted points, of which about 110 fell between 815 ns and 900 ns, while the trimmed delay line reset one long-channel unit after the other for about 70 ns after the detector fell. Tried: a buffered copy of the detector output reset the first inverter of every unit but the first at once, through a reset pMOS and a short series nMOS in wk_se_delay. On the deck, a read cycle took 419 to 432 points and the deck 7,235 Newton iterations instead of 7,943. `signoff sim` at fast_n_slow_p and slow (schematic) gave trim codes 1 and 2, margins after trim of 395.5 mV and 471.9 mV and trim steps of 8.22 ns and 10.1 ns, against 396.4 mV, 472.6 mV, 8.03 ns and 9.8 ns in the CI run of b8fb6f9, and the model bench at slow 2.97 % read-access error.
+
+The read-0 spread at fast_n_slow_p moved with changes that do not touch the path of code 1 at that corner. `signoff sim` of the bench gave 106.7 mV with the delay line of b8fb6f9 and the periphery's operating point passed to the drive deck as nodesets, 104.2 mV with the parallel reset as well, and 100.4 mV with its series devices twice as wide, against 111.8 mV in the CI run of b8fb6f9 and 102.1 mV at the reference options. The row's figure therefore carries about 10 mV of numerical spread, as much as its distance from the limit (Read-0 spread at fast_n_slow_p at its limit).
+
+The clean-clone CI run of commit b002f59, which carried the parallel reset and the nodesets, ended SIGNOFF FAIL for the macro's configuration: the power-up bench at typical stopped with a timestep too small at 1.694 us, while VDD ramped up through about 0.83 V, so its three rows had no value at typical. Every other row was met, read0_spread at fast_n_slow_p with 104.2 mV, and the array's configuration ended SIGNOFF PASS. It took 77.1 minutes (4,628 s) and 562.9 core-minutes of CPU time, against 76.4 minutes and 568.8 core-minutes for b8fb6f9, with whole-macro runs up to 48.6 minutes and extracted-array runs up to 32.9, so the saving of points in each read did not show in the whole run beyond the spread between runs, and read access at slow grew from 62.35 ns to 63.31 ns. Not taken: the delay line and the read-spread bench stay as they are at b8fb6f9.

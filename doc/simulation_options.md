@@ -163,6 +163,8 @@ ngspice's public source (src/osdi/osdiload.c and src/maths/ni/niiter.c of the im
 
 gear's second-order error constant (2/9 against 1/12 for the trapezoidal rule) makes its steps across a burst at reltol 2e-3 and trtol 10 about as fine as the trapezoidal rule's at reltol 1e-3 and trtol 7, and its damping removes the ringing of the stiff latch nodes as well. Against the reference it moved read access by -0.4 % at slow and -0.5 % at fast_n_slow_p and the margins by at most 7.9 mV (the trim bench's margin at code 3, fast_n_slow_p), with 16 % more iterations than trtol 10 with xmu 0.45 on the one write and one read and 1 % to 3 % fewer than the trapezoidal rule at trtol 7 (tables in Cheaper option sets). Looser gear sets were cheaper still, reltol 3e-3 at trtol 10 by another fifth, but trtol 20 stopped at fast_n_slow_p, and the active benches run at the set whose steps match the settings that never stopped. The stopped reads deck of that CI run ran through with it (schematic, on 8 cores shared with seven other simulations): 0 bit errors, 0 row-select errors and 62.14 ns read access, in 40,965 Newton iterations (7,563 accepted and 3,134 rejected points) and 1,402 s. The reads deck of the typical, pattern-1 stop of the CI run of 4c035f8 (Damped trapezoidal rule) gave 0 bit errors, 0 row-select errors and 33.62 ns, in 36,986 Newton iterations and 1,273 s, against 34,083 and 1,057 s at xmu 0.45. `signoff sim` of single benches at these options (schematic): read0_spread 111.8 mV at fast_n_slow_p (99.8 mV at xmu 0.45 in that CI run, 102.1 mV at the reference options), host sleep at typical 0 bit errors, 0.02495 nA and 33.65 ns, power-up at slow_n_fast_p 0 open word lines, 0 disturbed bitlines and 0 bit errors, and power at typical 1.835 uW with no read error (1.847 uW in that CI run). The clean-clone CI run of commit 13af496, the first at these options, stopped no run: all ten whole-macro runs and all five extracted-array runs read every bit back, the trim bench gave all 20 samples a figure, and every deck ran to its end. It took 88.7 minutes and 671.4 core-minutes of CPU time, about a quarter more than the run of faab2b5 (README, Run time). At slow_n_fast_p the operating point of the trim bench's corner reads failed at these options where the trapezoidal set's had converged, and ngspice's fallback dropped the held 1; the reads now start from the operating point of the sense path without its cells, and a deck with initial conditions whose operating point falls back fails (doc/failures.md, Failed operating point of the sense path at slow_n_fast_p).
 
+Gear at reltol 3e-3 and trtol 10 was then run on the first three reads after the sleep at slow, pattern 1 (the reads deck of the CI run of b8fb6f9 cut to 3.1 us, schematic, every node of the macro's top level saved). It stopped with a timestep too small at 2.345 us, 45 ns into the third read, where the last multiplexer stage of the trimmed delay line and SAEB switch, after 12,250 Newton iterations. reltol 2e-3 ran the same deck through in 7,943 iterations (1,451 accepted and 605 rejected points), so the benches stay at reltol 2e-3. On that deck a read cycle took 467 to 480 accepted points, 109 to 112 of them from 815 ns to 900 ns, while the trimmed delay line reset one unit after the other. A reset of every unit at once cut those to 59 and the deck to 7,235 iterations, but its CI run was no shorter and stopped the power-up bench, so it was not taken (doc/failures.md, Reads after sleep stopped at gear, reltol 3e-3).
+
 ## Fixed cost of a whole-macro deck
 
 In the whole-macro deck of the comparison at fast_n_slow_p (options as before, 37,453 equations), reading and expanding the netlist took 23 s and the operating point 113 s, against 225 s for the transient of two cycles. The operating point took only 11 Newton iterations, but each cost about 10 s of device loading, against 50 ms an iteration in the transient. ngspice clears the matrix row of every node with an initial condition in every iteration of the operating point, and of every node with a nodeset in its first iterations, by looking up that row's entry for every node of the circuit. The deck carries 1,792 initial conditions (seven nodes of each of the 256 cells) and 903 nodesets (the periphery's levels), so each iteration makes about 10^8 look-ups. A deck of 3,000 hv devices behind resistors confirmed it: with an initial condition on each drain its operating point took 22 s for three iterations, without them 0.6 s.
