@@ -4,7 +4,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/wenkeep.toml
 ARRAY_CONFIG := signoff/array.toml
 
-.PHONY: all cells states layout check test signoff lowgmin macro-typical sim clean
+.PHONY: all cells states layout check test signoff lowgmin cell-hold macro-typical sim clean
 
 all: cells states layout
 
@@ -52,6 +52,16 @@ signoff: cells states layout
 lowgmin: cells states
 	bash tools/low_gmin_psp.sh build/lowgmin
 	$(PYTHON) -m wenkeep.lowgmin
+
+# held levels through a 10,000 s sleep with both PSP builds, for the macro's cell and each recorded
+# attempt, outside CI; each record lists its misses and failed runs
+HOLD_CELLS ?= cells/wk_bitcell.spice $(sort $(wildcard cells/attempts/*.spice))
+cell-hold:
+	bash tools/low_gmin_psp.sh build/lowgmin
+	mkdir -p doc/cell_hold
+	status=0; for cell in $(HOLD_CELLS); do \
+	  $(PYTHON) -m wenkeep.cell_hold --bitcell $$cell --jobs $(CORES) --record doc/cell_hold/$$(basename $$cell .spice).md || status=1; \
+	done; exit $$status
 
 # the whole macro writing and reading both patterns at the typical corner
 macro-typical: cells states
