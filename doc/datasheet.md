@@ -174,7 +174,7 @@ The bitcell is 10.16 um by 7.44 um and the drawn array 163.96 um by 119.88 um, 7
 ## Limitations
 
 - The macro has been simulated on its schematic with the array's extracted wiring as capacitors; only the extracted-array pattern runs the array extracted from its layout, and read access on the extracted array comes from that bench.
-- With the kit's PSP build a held 1 settles near 0.82 V at 0 C and reads after any sleep. Without the build's fixed 1e-15 S across every channel the same cell loses a held 1 within about a minute at 0 C at three corners (Data retention). A cell that holds with both builds has been designed (the design-failure notes, third cell attempt) but is not in the macro.
+- With the kit's PSP build a held 1 settles near 0.82 V at 0 C and reads after any sleep. Without the build's fixed 1e-15 S across every channel the same cell loses a held 1 within about a minute at 0 C at three corners (Data retention). A cell that keeps a held 1 at least 163 mV above a fresh 0 through a 10,000 s sleep with both builds at the cold corners has been designed (the design-failure notes, fifth cell attempt, schematic) but is not in the macro.
 - The trim search stops at code 1 at the typical corner, so the codes above it serve the slow die's mismatch, and the replica does not track a settled held 1.
 - Standby against temperature, how long a held 1 stays readable and the die's read-error rate come from the model, whose read access agrees with the transistors within 3.5 % at the corners run (doc/model.md).
 - The sequencer has not driven the transistor macro; it is checked against the behavioural model.

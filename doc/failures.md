@@ -72,6 +72,24 @@ The first cut's sum of W*L is 3.25 um2. Attempt 1 ends at the level of a fresh 0
 
 Attempt 3 is not yet in the macro. It carries 128 um2 of access gate on each WWL (3.8 um2 in the first cut), which closes 73 ns after its input edge through a minimum inverter, 16 access drains of 10 um on each bitline, and a read stack whose current at Q = 0.75 V is a fifth of that at Q = VDD at fast_n_slow_p, 0 C (4.7 times less, where the read asks for ten times and the first cut gives 7.1). The row drivers, write drivers, replica, array layout and every bench have to follow it. Until then the macro runs the first-cut cell, and the low-GMIN cross-check prints how that cell fails.
 
+## Held 1 through a 10,000 s sleep, attempts 4 and 5
+
+The held levels are now recorded by `make cell-hold` (wenkeep/cell_hold.py, one record a cell in doc/cell_hold/). Each value is held by one cell in its own deck at standby bias, with both PSP builds, at the five corners at 0 C and 70 C, and judged at the end of a 10,000 s sleep. A held 1 of the isolated-header cell and a held 0 in one deck collapsed the time step at slow, 0 C, so each value runs alone. Every cell moved by less than 1 mV a second within 1 s to 100 s, including cells that then fell by another 100 mV or more, so that rule is printed but not used. The fresh 0 is q 1 us after a 300 ns write with 2 ns word-line edges from ideal sources, and the read-port current is taken at both levels with RWL open and RBL at VDD. Figures below are at slow, slow_n_fast_p and fast_n_slow_p, 0 C, with the low-GMIN build unless the kit's build is named (schematic cells, records at commit 94fae14).
+
+| Cell | Held 1 at 10,000 s (V) | Fresh 0 (V) | Gap (mV) | Gap (sigma of the data device) | Held 1, p+ on the held nodes halved (V) | Read current, held 1 / fresh 0, slow |
+|---|---|---|---|---|---|---|
+| first cut | 0.004 / 0.003 / 0.391 | 0.664 / 0.572 / 0.637 | lost / lost / -246 | | 0.003 / 0.002 / 0.392 | 0.3 fA / 13 nA |
+| attempt 3 | 0.813 / 0.926 / 0.846 | 0.713 / 0.644 / 0.691 | 100 / 282 / 155 | 43 / 121 / 66 | 0.763 / 0.870 / 0.758 | 1.31 uA / 392 nA |
+| attempt 4 | 1.080 / 1.080 / 1.080 | 0.653 / 0.565 / 0.627 | 427 / 515 / 453 | 26 / 31 / 28 | 1.080 / 1.080 / 1.080 | 2.85 uA / 9.4 nA |
+| attempt 5 | 0.931 / 0.948 / 0.930 | 0.707 / 0.634 / 0.682 | 223 / 314 / 248 | 96 / 135 / 106 | 0.863 / 0.886 / 0.861 | 2.84 uA / 357 nA |
+| attempt 5, kit's build | 0.870 / 0.873 / 0.874 | 0.707 / 0.634 / 0.682 | 163 / 239 / 192 | 70 / 102 / 82 | 0.859 / 0.858 / 0.859 | 2.09 uA / 357 nA |
+
+Attempt 3 ends 100 mV above a fresh 0 at slow, and its read port passes only 3.3 times as much current for that held 1 as for a fresh 0, because its fresh 0 sits near the 3/3 um data device's threshold.
+
+Attempt 4 keeps the first cut's small devices, with each header (1/0.45 um) in its own isolated p-well whose body is its source, the kit's isolbox (the smallest, 3.6 um square, isolation at VDD) on each of those wells and footers of 4/0.4 um. The header then has no n+ source junction to drain a held 1, and its channel, free of body effect, and the isolation junction feed it. Its held 1 stays at VDD at every corner and temperature with both builds, and the read-port ratio is about 300 at slow. It was not taken: the kit's isolbox model draws 4.8 pA from the isolation into the substrate at typical, 1.2 V, 27 C (4.3 pA at slow, 0 C and 5.5 pA at fast, 70 C, from an operating point of one box with its well and isolation at VDD), so the 512 boxes of the array alone would draw 2.46 nA, over the standby limit of 2 nA. The cell's record shows 8.6 pA to 14.6 pA a cell at the end of the sleep.
+
+Attempt 5 is attempt 3 with 2/0.4 um access devices and drawn p+: the drains of the access devices and the drains and sources of the DLS pMOS are 10 um by 2 um (20 um2, 24 um of perimeter), which feeds a held 1 through junction area without gate on the word line. A WWL carries 25.6 um2 of access gate (128 um2 in attempt 3, 3.8 um2 in the first cut), and the cell 24.5 um2 of gate in all. It meets the gap of at least 4 sigma at the three cold corners with both builds, and with the held node's p+ junctions halved it still keeps 152 mV or more above a fresh 0 with either build. Every write flipped it, and one cell draws at most 7.6 fA at 0 C and 3.8 pA at fast, 70 C. Its read port passes 8.0 times as much current for the held 1 as for a fresh 0 at slow (5.9 times with the kit's build), against 33 times for the first cut with the kit's build, so the sense path must be trimmed again for it. Attempt 5 is the cell that the macro is to move to. It is not in the macro yet: the row drivers, write drivers, replica, array layout and the extracted held-level check must follow it.
+
 ## Power-up from a settled start stopped the solver
 
 The power-up bench first started from the operating point with every supply at 0 V. At slow_n_fast_p it stopped with a timestep too small on the EN pin as VDD passed 0.85 V, where every node of the macro leaves 0 V at once from a state that no device holds. The bench now starts with `uic`, every node at 0 V as on a real power-up, and its supplies rise as staircases of 10 ns points, and it runs through at typical and slow_n_fast_p.
