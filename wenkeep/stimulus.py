@@ -13,7 +13,7 @@ Q_LOAD_FF = 20
 # routed wire of an input pin
 PIN_WIRE_FF = 20
 # wiring capacitance of one array line, extracted from the drawn array (fF)
-ARRAY_LINE_FF = {"wwl": 27.9, "rwl": 26.4, "rwlb": 22.9, "wbl": 18.3, "wblb": 17.4, "rbl": 14.1}
+ARRAY_LINE_FF = {"wwl": 29.2, "rwl": 27.7, "rwlb": 24.0, "wbl": 18.2, "wblb": 17.6, "rbl": 13.8}
 
 WORDS = 16
 BITS = 16
