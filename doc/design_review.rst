@@ -175,6 +175,11 @@ sense path, and the review of the revised plan at limits and mode changes added 
      - Three recorded cell attempts (doc/failures.md). The third holds a 1 through 10 s at every
        corner with both builds but is not yet in the macro.
      - ``make lowgmin`` in CI, outside signoff, with a pending row that starts with 'tool:'.
+   * - C7
+     - Samples 11 to 20 lost a cell at 0.6 V at fast, 70 C, and both-low cells passed.
+     - Blocks the retention row
+     - Pull-down devices 0.3/1 um. A kept cell's nodes stand half the held level apart.
+     - ``retention_fast_hot``, 400 cells.
    * - M1
      - Write bitlines back at VDD while the written row's WWL is still open recharge the fresh 0.
      - Blocks the specification

@@ -49,6 +49,8 @@ Inputs are not registered. EN, WE, A and D must be stable from 50 ns before CLK 
 
 Every figure below comes from the clean-clone CI run of commit b8fb6f9 (`bash .ci/run` beside a copy of the shared folder, with an empty HOME, on 8 cores), at gear, reltol 2e-3 and trtol 10 (doc/simulation_options.md, Gear at reltol 2e-3), except where another run is named. That run ended SIGNOFF PASS for both configurations, and no run stopped: all ten whole-macro runs and all five extracted-array runs read every bit back. The wenkeep rows are schematic simulations in ngspice with the kit's PSP models, the listed cells and the array's extracted wiring as capacitors. The extracted-array row is a simulation of the array extracted from its layout inside the schematic periphery. The model rows compare the model with the transistors.
 
+The bitcell's pull-down devices were lengthened from 0.45 um to 1 um after that run (doc/failures.md, A second set of mismatched cells lost data at 0.6 V at fast, 70 C). The two retention rows below come from `signoff sim` of the retention bench on the new cell at commit fb3b065 (schematic). The other rows have not been rerun on the new cell outside CI, except the trim and read-spread benches at fast_n_slow_p, which gave a margin after trim of 399.9 mV at code 1 and read margins of 498.1 mV (read 1) and 119.0 mV (read 0), and the extracted-array pattern at fast_n_slow_p named below.
+
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
 | Function, checkerboard and inverse at 1 MHz, pattern 1 after a 10 s sleep | 0 bits | 0 bits with both patterns | typical | macro |
@@ -61,7 +63,8 @@ Every figure below comes from the clean-clone CI run of commit b8fb6f9 (`bash .c
 | Standby current, VDD plus VDDH | 2 nA (stretch 0.5 nA) | 0.0252 nA | typical | standby |
 | Standby current, VDD plus VDDH | 150 nA | 3.35 nA | fast, 1.32 V, 70 C | standby |
 | Average power, write and read alternating at 1 MHz | 10 uW | 1.84 uW, no read error | typical | power |
-| Worst retention voltage of 200 mismatch cells, each level held 10 s | 0.6 V | 0.25 V slow 0 C, 0.60 V slow 70 C, 0.45 V fast 0 C, 0.60 V fast 70 C | slow and fast, 0 and 70 C | retention |
+| Worst retention voltage of 200 mismatch cells (samples 1 to 10), each level held 10 s, a cell kept when its nodes stand half of the held level apart 19 ms after the supplies return | 0.6 V | 0.25 V slow 0 C, 0.45 V slow 70 C, 0.15 V fast 0 C, 0.20 V fast 70 C | slow and fast, 0 and 70 C | retention |
+| Worst retention voltage of 400 mismatch cells (samples 1 to 20), the same test (project row) | 0.6 V | 0.20 V | fast, 1.32 V, 70 C | retention |
 | Minimum VDDH boost keeping both values 10 s (project row) | 0.25 V | 0 V, the bottom of the sweep | fast, 1.32 V, 70 C | boost |
 | Power-up with VDDH first: open WWL, disturbed bitlines, errors of the first write and read (project rows) | 0 | 0, 0 and 0 at typical and slow_n_fast_p | typical, slow_n_fast_p | powerup |
 | Host sleep: cells that lost their word, word lines that opened and errors of words 0 and 15 read back after glitching and floating pins, and floating current (project rows) | 0 bits, 2 nA typical, 150 nA fast | 0, 0 and 0 at both corners, 0.0250 nA typical, 3.34 nA fast | typical, fast | host_sleep |
@@ -74,7 +77,7 @@ Every figure below comes from the clean-clone CI run of commit b8fb6f9 (`bash .c
 
 The trim bench also prints, per corner, the level where a held 1 settles in standby (0.848 V typical, 0.823 V slow, 1.224 V fast, 0.821 V slow_n_fast_p and 0.819 V fast_n_slow_p, each within about 7 s), the margin at the untrimmed code 3 (455.1, 461.9, 443.0, 479.9 and 289.8 mV), the DC sense trip (50.1 % of VDD at fast_n_slow_p to 54.9 % at slow_n_fast_p), the trim step (4.1 ns fast to 9.8 ns slow), the overlap of RWL and RWLB above 0.5 V (0 ns at every corner) and the sag of a read-0 bitline at SAE for a cell written one cycle earlier (142.3 mV at fast_n_slow_p, 90.4 mV or less elsewhere). At typical, slow and slow_n_fast_p the read at code 0 failed the search, at typical and slow_n_fast_p because the latch took a wrong value (doc/failures.md, the latch race at code 0). With VDDH late, the power-up bench found all 16 WWL open and all 16 write bitlines pulled low, and the first write and read after power-up were still right. The macro bench checks before each run that every cell starts from the intended word, and pattern 1 reads the 16 words after 10 s with EN low and the clock stopped, starting from the state at the end of the writes.
 
-The array is drawn by tools/draw_array.py: a cell of 10.16 um by 7.44 um, an array of 163.96 um by 119.88 um, so 76.8 um2 a bit (2.5 times the plan's 30 um2, mostly the two separate footer wells of each cell). DRC finds no error, LVS matches, and the planted layout fault (the read port's gates on each other's word line) is caught by LVS. Its extracted wiring is 27.9 fF a WWL, 26.4 fF a RWL, 22.9 fF a RWLB, 18.3 fF a WBL, 17.4 fF a WBLB and 14.1 fF a RBL. doc/array_layout.png shows it.
+The array is drawn by tools/draw_array.py: a cell of 11.26 um by 7.44 um, an array of 181.56 um by 119.88 um, so 85.0 um2 a bit (2.8 times the plan's 30 um2, mostly the two separate footer wells of each cell). DRC finds no error and LVS matches (`signoff run signoff/array.toml --only drc,lvs,pex` at commit fb3b065), and the planted layout fault (the read port's gates on each other's word line) is caught by LVS. Its extracted wiring is 29.2 fF a WWL, 27.7 fF a RWL, 24.0 fF a RWLB, 18.2 fF a WBL, 17.6 fF a WBLB and 13.8 fF a RBL. doc/array_layout.png shows it.
 
 The read-spread bench trims one die at 27 C and 1.2 V, runs its sense path once at the corner, and drives 30 copies of one column from the recorded word lines, write bitlines, SAE and precharge. Each copy is written as its own instances, so that it draws its own mismatch, and every margin is taken against the copy's own DC sense trip. signoff allows no row with fewer than two samples, and a second die would repeat the trim search, so the bench loads the kit's mismatch sections itself, at seed 1 for the die's sense path and seed 1000 for the copies, prints the mean minus three sigma of the copies, and its rows carry no samples. The 200-copy record of `make read-spread` (doc/read_spread.md, commit eb09b1e) gave a read-1 margin of 311.8, 259.6 and 499.2 mV and a read-0 margin of 332.9, 455.5 and 179.4 mV (mean minus three sigma, slow, slow_n_fast_p and fast_n_slow_p) and no latch error. Its worst fresh 0 at fast_n_slow_p read with 7.8 mV of margin, 5.4 sigma below the mean of 389.9 mV, so a 256-bit die at that corner and 0 C is near a read error. The 30 copies of the CI run hold that copy (its worst fresh 0 read with 19.7 mV of margin there). Their read-0 row was missed in the CI runs of 4c035f8 and faab2b5 (91.7 and 99.8 mV) and met in those of 13af496 and b8fb6f9 (111.8 mV both), and the same deck gave 102.1 mV at the reference options and 100.4 mV to 106.7 mV after changes off the path that it reads, so the row carries about 10 mV of numerical spread and sits near its limit (doc/failures.md, Read-0 spread at fast_n_slow_p at its limit).
 
@@ -86,17 +89,17 @@ Rows of the specification that are not met or not built stand in signoff/pending
 
 The kit's PSP puts a fixed 1e-15 S across every channel, which props a held 1 up at 0 C. `make lowgmin` rebuilds the kit's PSP Verilog-A with that conductance at 1e-21 S (tools/low_gmin_psp.sh, openvaf) and runs one cell's held levels, the retention deck and the standby deck with that build loaded alone in plain ngspice (wenkeep/lowgmin.py). It runs outside signoff, because signoff loads the kit's build first and ngspice keeps the first module of a name, so its row in signoff/pending starts with 'tool:'. A one-device check first confirms that the low-GMIN build is the one loaded (1.2e-6 fA through an off device, where the kit's build gives 1.2 fA).
 
-Figures of the recorded CI run, schematic, first-cut cell, both write bitlines at VDD. A held level is where the cell first moves by less than 1 mV in a second, or its level after 100 s.
+Figures of `make lowgmin` at commit fb3b065, schematic, the macro's cell with its 1 um pull-down devices, both write bitlines at VDD. A held level is where the cell first moves by less than 1 mV in a second, or its level after 100 s.
 
 | Corner | Held 1 at 0 C | Held 1 at 70 C | Held 0, worst |
 |---|---|---|---|
-| typical | lost (0.00 V after 52 s) | 0.940 V | 0.6 mV |
-| slow | lost (0.01 V after 71 s) | 0.863 V | 4.2 mV |
-| fast | 0.547 V | 1.218 V | 0.5 mV |
-| slow_n_fast_p | lost (0.00 V after 48 s) | 0.960 V | 2.9 mV |
-| fast_n_slow_p | 0.399 V | 0.773 V | 0.5 mV |
+| typical | 0.308 V after 55 s, still falling (0.004 V after 10,000 s, make cell-hold) | 1.045 V | 0.3 mV |
+| slow | lost (0.04 V after 100 s) | 0.922 V | 7.3 mV |
+| fast | 0.562 V | 1.281 V | 0.5 mV |
+| slow_n_fast_p | lost (0.02 V after 100 s) | 1.020 V | 10.6 mV |
+| fast_n_slow_p | 0.405 V | 0.883 V | 0.5 mV |
 
-With the low-GMIN build the retention deck gives 0.45 V at slow, 0 C, 0.50 V at slow, 70 C, 0.30 V at fast, 0 C and 0.45 V at fast, 70 C (no mismatch), and the standby current is 0.024 nA at typical and 3.35 nA at fast, 1.32 V, 70 C. The held 1 of the first-cut cell is therefore lost within about a minute at 0 C at three corners without the model's conductance, and at the other two it settles below the 0.6 V to 0.7 V of a freshly written 0. `make cell-hold`, outside CI, holds each value of one cell for 10,000 s with both builds at the five corners at 0 C and 70 C, and records the held levels, a fresh 0, their gap in sigma of the data device, the read-port currents at both levels and the held level with the held node's p+ junctions halved (doc/cell_hold/, one record a cell). The fifth cell attempt of doc/failures.md keeps a held 1 at least 223 mV above a fresh 0 after that sleep at slow, slow_n_fast_p and fast_n_slow_p, 0 C, with the low-GMIN build (163 mV with the kit's build), 96 sigma of its data device or more, and is the cell that the macro has to move to (schematic, records at commit 94fae14).
+With the low-GMIN build the retention deck gives 0.55 V at slow, 0 C and 0.15 V, the lowest step, at slow, 70 C and at fast, 0 C and 70 C (no mismatch), and the standby current is 0.024 nA at typical and 3.35 nA at fast, 1.32 V, 70 C. Without the model's conductance the held 1 of the macro's cell is therefore lost at 0 C at three corners, within 100 s at slow and slow_n_fast_p, and at the other two it settles below the 0.6 V to 0.7 V of a freshly written 0. `make cell-hold`, outside CI, holds each value of one cell for 10,000 s with both builds at the five corners at 0 C and 70 C, and records the held levels, a fresh 0, their gap in sigma of the data device, the read-port currents at both levels and the held level with the held node's p+ junctions halved (doc/cell_hold/, one record a cell). The fifth cell attempt of doc/failures.md keeps a held 1 at least 223 mV above a fresh 0 after that sleep at slow, slow_n_fast_p and fast_n_slow_p, 0 C, with the low-GMIN build (163 mV with the kit's build), 96 sigma of its data device or more, and is the cell that the macro has to move to (schematic, records at commit 94fae14).
 
 ## Test sequencer
 

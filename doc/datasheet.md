@@ -71,7 +71,7 @@ The sense path of the trim bench at slow, 1.08 V, 0 C shows a read: CLK rises, R
 
 ## Electrical characteristics
 
-Figures are schematic simulations in ngspice with the kit's PSP models, the array's extracted wiring as capacitors and 20 fF on every pin, except the extracted-array row, which runs the array extracted from its layout inside the schematic periphery. They come from the CI run of commit b8fb6f9, at gear, reltol 2e-3 and trtol 10, which ended SIGNOFF PASS for both configurations, except where another run is named. No figure in this table comes from the model.
+Figures are schematic simulations in ngspice with the kit's PSP models, the array's extracted wiring as capacitors and 20 fF on every pin, except the extracted-array row, which runs the array extracted from its layout inside the schematic periphery. They come from the CI run of commit b8fb6f9, at gear, reltol 2e-3 and trtol 10, which ended SIGNOFF PASS for both configurations, except where another run is named. The bitcell's pull-down devices were lengthened from 0.45 um to 1 um after that run, so the retention rows come from `signoff sim` of the retention bench on the new cell at commit fb3b065, and the other rows give the cell of b8fb6f9. No figure in this table comes from the model.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
@@ -90,7 +90,8 @@ Figures are schematic simulations in ngspice with the kit's PSP models, the arra
 | Read-bitline margin at SAE, worst data, after trim | every corner | 396.4 (limit 100), fast_n_slow_p | | | mV | trim, b8fb6f9 |
 | Read margin, mean - 3 sigma of 30 column copies, read 1 of a settled held 1 | slow_n_fast_p, 1.08 V, 0 C, the worst of three corners | 281.6 (limit 100) | | | mV | read_spread, b8fb6f9 |
 | Read margin, mean - 3 sigma of 30 column copies, read 0 written one cycle earlier | fast_n_slow_p, 1.08 V, 0 C, the worst of three corners | 111.8 (limit 100) | | | mV | read_spread, b8fb6f9 |
-| Worst retention voltage of 200 mismatched cells | slow and fast, 0 and 70 C | | | 0.60 (limit 0.6) | V | retention, b8fb6f9 |
+| Worst retention voltage of 200 mismatched cells | slow and fast, 0 and 70 C | | | 0.45 (limit 0.6), slow, 70 C | V | retention, fb3b065 |
+| Worst retention voltage of 400 mismatched cells | fast, 1.32 V, 70 C | | | 0.20 (limit 0.6) | V | retention, fb3b065 |
 | Minimum VDDH - VDD keeping both values 10 s | fast, 1.32 V, 70 C | | 0, the bottom of the sweep | 0.25 (limit) | V | boost, b8fb6f9 |
 
 At fast_n_slow_p, 0 C, the worst of 200 column copies read a fresh 0 with 7.8 mV of margin, 5.4 sigma below the mean (the 200-copy record of commit eb09b1e, doc/read_spread.md), so a whole die at that corner is near a read error. The 30 copies of the CI run hold that copy, which read with 19.7 mV of margin there. The row was missed in the CI runs of 4c035f8 and faab2b5 (91.7 and 99.8 mV) and met in those of 13af496 and b8fb6f9 (111.8 mV): options and changes off its path move it by about 10 mV.
@@ -109,7 +110,7 @@ The search at 27 C and 1.2 V returned these codes in the trim bench (CI run of b
 
 Over the 20 fixed-seed mismatch samples of the slow die, trimmed at 27 C and 1.2 V and read at 1.08 V and 0 C, the code to use was 2 in seven samples, 3 in eleven and 4 in two, and the worst margin after trim was 276.9 mV. The extracted array needs one to three codes more than the schematic (codes 3, 5, 1, 3 and 2 at the five corners in the same order, array_pattern, b8fb6f9), because its read bitlines carry the drawn wiring.
 
-The plots of margin, retention voltage and standby are drawn by tools/plot_datasheet.py from the values of `signoff sim` runs of the trim bench (five corners, no mismatch samples), the retention bench (its 40 runs) and the standby bench at 22d38f9, schematic.
+The plots of margin, retention voltage and standby are drawn by tools/plot_datasheet.py from the values of `signoff sim` runs of the trim bench (five corners, no mismatch samples) and the standby bench at 22d38f9 and of the retention bench (the 40 runs of the specification's row) at fb3b065, schematic.
 
 ![Margin after trim against the trim code, per corner](datasheet_margin.png)
 
@@ -117,29 +118,29 @@ The plots of margin, retention voltage and standby are drawn by tools/plot_datas
 
 With the kit's PSP build a held 1 falls from VDD to the level where the leakage of its header and of its node balance, within about 7 s, and then stays there: 0.848 V at typical, 27 C, 0.823 V at slow, 0.821 V at slow_n_fast_p and 0.819 V at fast_n_slow_p, 0 C, and 1.224 V at fast, 70 C (trim bench, a55c32a). The trim search reads exactly such a settled 1, and the macro bench reads all 16 words after 10 s with EN low and the clock stopped, so with that build a held 1 reads after a sleep of any length.
 
-The kit's PSP build puts a fixed 1e-15 S across every channel, which props a held 1 up. With the same PSP rebuilt at 1e-21 S and loaded alone (the low-GMIN cross-check, CI run of a55c32a), a held 1 of one cell with both write bitlines at VDD behaves as follows:
+The kit's PSP build puts a fixed 1e-15 S across every channel, which props a held 1 up. With the same PSP rebuilt at 1e-21 S and loaded alone (the low-GMIN cross-check, `make lowgmin` at fb3b065), a held 1 of one cell with both write bitlines at VDD behaves as follows:
 
 | Corner | Held 1 at 0 C | Held 1 at 70 C | Held 0, worst |
 |---|---|---|---|
-| typical | lost, 0.00 V after 52 s | 0.940 V | 0.6 mV |
-| slow | lost, 0.01 V after 71 s | 0.863 V | 4.2 mV |
-| fast | 0.547 V | 1.218 V | 0.5 mV |
-| slow_n_fast_p | lost, 0.00 V after 48 s | 0.960 V | 2.9 mV |
-| fast_n_slow_p | 0.399 V | 0.773 V | 0.5 mV |
+| typical | 0.308 V after 55 s, still falling | 1.045 V | 0.3 mV |
+| slow | lost, 0.04 V after 100 s | 0.922 V | 7.3 mV |
+| fast | 0.562 V | 1.281 V | 0.5 mV |
+| slow_n_fast_p | lost, 0.02 V after 100 s | 1.020 V | 10.6 mV |
+| fast_n_slow_p | 0.405 V | 0.883 V | 0.5 mV |
 
 A level that settles below a freshly written 0 (0.6 V to 0.8 V) does not read as 1, so with the low-GMIN build a held 1 is not readable after a sleep of about a minute at 0 C at any corner. The model of the held level (make model-record, the decay fitted to one-cell standby runs at 2, 6 and 10 s, outside CI) puts the end of a readable 1, the sense trip plus 100 mV, at these times:
 
 | Corner | Kit's PSP, 0 C | Low-GMIN PSP, 0 C |
 |---|---|---|
-| typical | any sleep (settles at 0.903 V) | 16.4 s |
-| slow | any sleep (0.816 V) | 15.8 s |
-| fast | any sleep (1.007 V) | 23.3 s |
-| slow_n_fast_p | any sleep (0.819 V) | 14.3 s |
-| fast_n_slow_p | any sleep (0.811 V) | 17.6 s |
+| typical | any sleep (settles at 0.907 V) | 22.3 s |
+| slow | any sleep (0.813 V) | 19.9 s |
+| fast | any sleep (0.995 V) | 26.6 s |
+| slow_n_fast_p | any sleep (0.815 V) | 20.7 s |
+| fast_n_slow_p | any sleep (0.817 V) | 26.7 s |
 
-The one-cell low-GMIN runs themselves crossed the same level at 15 s to 18 s. At 70 C every one-cell run stayed above the trip plus 100 mV through its 100 s with both builds; the model's straight-line extrapolation of the last few millivolts of drift there gives finite times of 1,120 s to 37,400 s at three corners, which are lower bounds and are not promised. These figures come from the model and its one-cell block simulations.
+The one-cell low-GMIN runs themselves crossed the same level at 18 s to 20 s. At 70 C every one-cell run stayed above the trip plus 100 mV through its 100 s with both builds; the model's straight-line extrapolation of the last few millivolts of drift there gives finite times of 2,830 s to 13,800 s in four runs at three corners, which are lower bounds and are not promised. These figures come from the model and its one-cell block simulations.
 
-The worst retention voltage of 200 fixed-seed mismatched cells, each level held 10 s with both write bitlines at VDD, is 0.25 V at slow, 0 C, 0.60 V at slow, 70 C, 0.45 V at fast, 0 C and 0.60 V at fast, 70 C (retention, a55c32a). With the low-GMIN build and no mismatch the same deck gives 0.45, 0.50, 0.30 and 0.45 V (a55c32a).
+The retention deck steps VDD and VDDH down together from 0.6 V in 50 mV steps, holds each level 10 s with both write bitlines at VDD, and counts a cell as kept only when, 19 ms after the supplies return, its high node stands at least half of the held level above its low node, so that a cell in the state with both nodes low counts as lost. The worst retention voltage of 200 fixed-seed mismatched cells (samples 1 to 10) is 0.25 V at slow, 0 C, 0.45 V at slow, 70 C, 0.15 V at fast, 0 C and 0.20 V at fast, 70 C, and that of 400 cells (samples 1 to 20) at fast, 1.32 V, 70 C is 0.20 V (retention, `signoff sim` at fb3b065, schematic). 0.15 V is the lowest step. With the low-GMIN build and no mismatch the same deck gives 0.55, 0.15, 0.15 and 0.15 V (`make lowgmin` at fb3b065).
 
 ![Worst retention voltage of each sample of 20 cells](datasheet_retention.png)
 
@@ -149,7 +150,7 @@ The standby current is 0.025 nA at typical, 1.2 V, 27 C and 3.35 nA at fast, 1.3
 
 | Temperature (C) | 0 | 10 | 20 | 30 | 40 | 50 | 60 | 70 |
 |---|---|---|---|---|---|---|---|---|
-| Standby (nA, model) | 0.0036 | 0.0074 | 0.0152 | 0.0314 | 0.0648 | 0.134 | 0.277 | 0.574 |
+| Standby (nA, model) | 0.0036 | 0.0074 | 0.0152 | 0.0313 | 0.0647 | 0.134 | 0.277 | 0.574 |
 
 ![Standby current at the standby rows' corners](datasheet_standby.png)
 
@@ -167,14 +168,14 @@ The read of a fresh 0 at fast_n_slow_p sets the die's error rate, 3.6e-6 (model)
 
 ## Area and layout
 
-The bitcell is 10.16 um by 7.44 um and the drawn array 163.96 um by 119.88 um, 76.8 um2 a bit. The array is drawn by tools/draw_array.py with the kit's PCells. It is clean in the kit's DRC deck and matches its schematic in LVS.
+The bitcell is 11.26 um by 7.44 um and the drawn array 181.56 um by 119.88 um, 85.0 um2 a bit. The array is drawn by tools/draw_array.py with the kit's PCells. It is clean in the kit's DRC deck and matches its schematic in LVS (fb3b065).
 
 ![Array layout](array_layout.png)
 
 ## Limitations
 
 - The macro has been simulated on its schematic with the array's extracted wiring as capacitors; only the extracted-array pattern runs the array extracted from its layout, and read access on the extracted array comes from that bench.
-- With the kit's PSP build a held 1 settles near 0.82 V at 0 C and reads after any sleep. Without the build's fixed 1e-15 S across every channel the same cell loses a held 1 within about a minute at 0 C at three corners (Data retention). A cell that keeps a held 1 at least 163 mV above a fresh 0 through a 10,000 s sleep with both builds at the cold corners has been designed (the design-failure notes, fifth cell attempt, schematic) but is not in the macro.
+- With the kit's PSP build a held 1 settles near 0.82 V at 0 C and reads after any sleep. Without the build's fixed 1e-15 S across every channel the same cell loses a held 1 at 0 C at three corners, within 100 s at slow and slow_n_fast_p (Data retention). A cell that keeps a held 1 at least 163 mV above a fresh 0 through a 10,000 s sleep with both builds at the cold corners has been designed (the design-failure notes, fifth cell attempt, schematic) but is not in the macro.
 - The trim search stops at code 1 at the typical corner, so the codes above it serve the slow die's mismatch, and the replica does not track a settled held 1.
 - Standby against temperature, how long a held 1 stays readable and the die's read-error rate come from the model, whose read access agrees with the transistors within 3.5 % at the corners run (doc/model.md).
 - The sequencer has not driven the transistor macro; it is checked against the behavioural model.

@@ -38,6 +38,16 @@ With the dummy devices gone, a sense-path run at the typical corner still stoppe
 
 In the retention bench at the fast corner and 70 C, every one of the 10 mismatch samples lost cells at the first step (0.6 V held for 1 s). The cells that held 1 against a write bitline at 0 V ended with both nodes within 3 mV of ground. The same bench without mismatch had passed down to 0.55 V. At 70 C the body-effected header cannot hold the 1 node against the leakage of the access device and of the off stack, and the cell falls into the state with both nodes low, which the DLS inverters also hold. Not fixed yet. The row stays open with its figure.
 
+## A second set of mismatched cells lost data at 0.6 V at fast, 70 C
+
+The retention row's ten samples at fast, 1.32 V, 70 C gave 0.55 V to 0.60 V, but samples 11 to 20 of the same deck lost a cell at 0.6 V: cell x20 of sample 17 flipped its held 0. The deck also counted a cell as kept whenever its high node was above its low node, so a cell in the both-low state passed while its nodes sat in the right order, as one cell each of samples 2, 4, 12 and 20 did at 0.55 V. The row was met only by the set of seeds that it ran.
+
+The cause is the pull-down nMOS of each DLS inverter. At a 0.6 V supply a held 1 is fed by its header and its access device, about 7 fA and 8 fA at fast, 70 C, and drained by the off 0.3/0.45 um pull-down, about 15 fA (one cell without mismatch, kit's build), so a sample whose devices tilt that balance loses its 1.
+
+The deck now counts a cell as kept only when, 19 ms after the supplies return, its high node stands at least half of the held level above its low node. Half of VDD at that time failed every sample at slow and fast, 0 C, where a kept 1 takes seconds to climb back, and a 5 s wait before the check made a run at fast, 0 C four times longer. The project row retention_fast_hot holds samples 1 to 20 at fast, 70 C to 0.6 V.
+
+Fix: the pull-down devices are 0.3/1 um. Against the first cut, over samples 1 to 20 (signoff sim, schematic, the pass test above): fast, 70 C went from 1.32 V to 0.20 V, slow, 70 C from 0.60 V to 0.45 V, slow, 0 C from 0.30 V to 0.25 V and fast, 0 C from 0.50 V to 0.15 V, the lowest step. A pull-down of 2 um gave 0.55 V at slow, 70 C under a check at half of VDD, and a 1 um header, alone or with the long pull-down, widens the n+ source that drains a held 1 without the model's channel conductance, so neither was taken. The drawn cell is 1.1 um wider.
+
 ## Power deck stopped at 5.3 us
 
 In the CI run the power deck stopped with a timestep too small at 5.33 us, near a sense-enable edge, at a relative tolerance of 3e-4. A plain deck has no repeat at a tighter tolerance, so the run is void and its later reads were measured against stale values. Not fixed yet.
