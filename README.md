@@ -62,7 +62,7 @@ The bitcell's pull-down devices were lengthened from 0.45 um to 1 um after that 
 | Margin of 20 mismatch samples of the slow die, trimmed at 27 C and 1.2 V, held at 1.08 V and 0 C | 100 mV | 276.9 mV worst of 20 samples (codes 2 to 4) | slow | trim |
 | Standby current, VDD plus VDDH | 2 nA (stretch 0.5 nA) | 0.0252 nA | typical | standby |
 | Standby current, VDD plus VDDH | 150 nA | 3.35 nA | fast, 1.32 V, 70 C | standby |
-| Average power, write and read alternating at 1 MHz | 10 uW | 1.84 uW, no read error | typical | power |
+| Average power, write and read alternating at 1 MHz, one word at trim code 3, the data inverted on every write, the other inputs steady between accesses | 10 uW | 1.84 uW, no read error | typical | power |
 | Worst retention voltage of 200 mismatch cells (samples 1 to 10), each level held 10 s, a cell kept when its nodes stand half of the held level apart 19 ms after the supplies return | 0.6 V | 0.25 V slow 0 C, 0.45 V slow 70 C, 0.15 V fast 0 C, 0.20 V fast 70 C | slow and fast, 0 and 70 C | retention |
 | Worst retention voltage of 400 mismatch cells (samples 1 to 20), the same test (project row) | 0.6 V | 0.20 V | fast, 1.32 V, 70 C | retention |
 | Minimum VDDH boost keeping both values 10 s (project row) | 0.25 V | 0 V, the bottom of the sweep | fast, 1.32 V, 70 C | boost |

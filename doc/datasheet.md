@@ -82,7 +82,7 @@ Figures are schematic simulations in ngspice with the kit's PSP models, the arra
 | Standby current, VDD + VDDH, clock stopped | fast, 1.32 V, 70 C | | 3.35 | 150 (limit) | nA | standby, b8fb6f9 |
 | Supply current with every pin but EN floating | typical, 1.2 V, 27 C | | 0.025 | 2 (limit) | nA | host_sleep, b8fb6f9 |
 | Supply current with every pin but EN floating | fast, 1.32 V, 70 C | | 3.34 | 150 (limit) | nA | host_sleep, b8fb6f9 |
-| Average power, a write and a read alternating at 1 MHz | typical, 1.2 V, 27 C | | 1.84 | 10 (limit) | uW | power, b8fb6f9 |
+| Average power, a write and a read alternating at 1 MHz | typical, 1.2 V, 27 C, trim code 3, one word, the data inverted on every write, the other inputs steady between accesses | | 1.84 | 10 (limit) | uW | power, b8fb6f9 |
 | Read access, CLK rising to Q, after trim | slow, 1.08 V, 0 C | | 62.4 | 400 (limit) | ns | macro, b8fb6f9 |
 | Read access with the extracted array | slow, 1.08 V, 0 C | | 91.6 | 400 (limit) | ns | array_pattern, b8fb6f9 |
 | Read access, after trim | typical, 1.2 V, 27 C | | 33.7 | | ns | macro, b8fb6f9 |
