@@ -191,7 +191,7 @@ The project needs the `signoff` command on the PATH. It is the project's sign-of
 
 ## Run time
 
-CI needs 8 cores. Its budget is 75 minutes and 540 core-minutes in a clean clone, with no run over 30 minutes, split by bench as macro 240, extracted array 60, trim 70, model 40, read spread 40, retention 20, host sleep 15, power-up 15, power 10, standby and boost 3, and 27 for pytest, the low-GMIN cross-check, logic, flow, DRC, LVS and extraction. CI meets none of the three at present: its last run took 76.4 minutes and 568.8 core-minutes, and every whole-macro run took over 30 minutes (row ci_budget in signoff/pending). It still ends well within CI's 120 minutes on 8 cores.
+CI needs 8 cores. Its budget is 70 minutes (60 aimed at) and 500 core-minutes in a clean clone, with no run over 20 minutes, split by bench as macro 260, extracted array 20, trim 45, model 20, read spread 20, retention 20, host sleep 12, power-up 12, power 8, standby and boost 3, and 20 for pytest, the low-GMIN cross-check, logic, flow, DRC, LVS and extraction, with 40 held back. CI meets none of the three at present (row ci_budget in signoff/pending). The clean-clone run of b8fb6f9 below took 76.4 minutes and 568.8 core-minutes, with every whole-macro run over 30 minutes. The clean-clone run of 88edc13, with the same decks, took 105.8 minutes and 786 core-minutes, with whole-macro runs up to 70.6 minutes, on a day when the same decks ran about 38 % slower, and that commit took 112 minutes to land, close to CI's stop at 120 minutes.
 
 `make signoff` starts both configurations together at one priority, the macro's with one run a core and the array's with three more, so that the five extracted-array runs end in two rounds while the ten whole-macro runs, the first rows of the macro's configuration, hold the cores. signoff starts the runs of a configuration in the order of its rows. The flow bench runs the stock flow on one core.
 
@@ -199,18 +199,18 @@ The clean-clone run of commit b8fb6f9 (gear, reltol 2e-3, trtol 10) took 76.4 mi
 
 | Bench | Runs | Elapsed minutes, summed | Longest run (minutes) | Budget (core-minutes) |
 |---|---|---|---|---|
-| macro | 10 | 409.8 | 46.9 | 240 |
-| array_pattern (extracted array) | 5 | 137.6 | 31.5 | 60 |
-| trim | 25 | 84.2 | 5.6 | 70 |
-| powerup | 2 | 16.6 | 8.4 | 15 |
+| macro | 10 | 409.8 | 46.9 | 260 |
+| array_pattern (extracted array) | 5 | 137.6 | 31.5 | 20 |
+| trim | 25 | 84.2 | 5.6 | 45 |
+| powerup | 2 | 16.6 | 8.4 | 12 |
 | retention | 40 | 15.4 | 1.0 | 20 |
-| host_sleep | 2 | 10.7 | 5.7 | 15 |
-| read_spread | 3 | 10.6 | 4.2 | 40 |
-| power | 1 | 9.5 | 9.5 | 10 |
-| model | 5 | 3.9 | 1.2 | 40 |
+| host_sleep | 2 | 10.7 | 5.7 | 12 |
+| read_spread | 3 | 10.6 | 4.2 | 20 |
+| power | 1 | 9.5 | 9.5 | 8 |
+| model | 5 | 3.9 | 1.2 | 20 |
 | standby and boost | 3 | 1.6 | 0.9 | 3 |
-| flow, logic, DRC, LVS, extraction and the four planted faults | 14 | 6.4 | 1.9 | 27 with pytest and the low-GMIN check |
-| sum | 110 | 706.3 | | 540 |
+| flow, logic, DRC, LVS, extraction and the four planted faults | 14 | 6.4 | 1.9 | 20 with pytest and the low-GMIN check |
+| sum | 110 | 706.3 | | 460, and 40 held back |
 
 Up to eleven runs shared the 8 cores while the whole-macro and extracted-array runs were under way, so a run's elapsed time is more than its core time, and the sum of 706.3 minutes is more than the 568.8 core-minutes of CPU time. The whole-macro runs took 36.2 to 46.9 minutes and the extracted-array runs 23.5 to 31.5. The two whole-macro runs at fast_n_slow_p started only when the two at fast ended, 36 and 37 minutes in, and ended 70 and 73 minutes in, so they set the length of the whole run. The run of 13af496 at the same options took 88.7 minutes and 671.4 core-minutes, with whole-macro runs up to 55.4 minutes. The whole-macro decks are the same in both commits, so runs of the same decks on this machine spread by more than a tenth from one CI run to the next. The run before, of commit faab2b5 at trtol 10 with xmu 0.45, took 72.7 minutes and 536.9 core-minutes, with one whole-macro run stopped (doc/failures.md, A read stopped at a delay-line edge under the damped trapezoidal rule).
 

@@ -179,6 +179,6 @@ The bitcell is 11.26 um by 7.44 um and the drawn array 181.56 um by 119.88 um, 8
 - The trim search stops at code 1 at the typical corner, so the codes above it serve the slow die's mismatch, and the replica does not track a settled held 1.
 - Standby against temperature, how long a held 1 stays readable and the die's read-error rate come from the model, whose read access agrees with the transistors within 3.5 % at the corners run (doc/model.md).
 - The sequencer has not driven the transistor macro; it is checked against the behavioural model.
-- A CI run of the whole sign-off takes about 76 minutes on 8 cores and 569 core-minutes of CPU time, against a budget of 75 minutes and 540 core-minutes, and each whole-macro run takes 36 to 47 minutes, against 30 (CI run of b8fb6f9).
+- A CI run of the whole sign-off takes about 76 minutes on 8 cores and 569 core-minutes of CPU time, against a budget of 70 minutes and 500 core-minutes, and each whole-macro run takes 36 to 47 minutes, against 20 (CI run of b8fb6f9).
 
 Every open item stands in signoff/pending with its reason.
