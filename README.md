@@ -49,7 +49,7 @@ Inputs are not registered. EN, WE, A and D must be stable from 50 ns before CLK 
 
 Every figure below comes from the clean-clone CI run of commit b8fb6f9 (`bash .ci/run` beside a copy of the shared folder, with an empty HOME, on 8 cores), at gear, reltol 2e-3 and trtol 10 (doc/simulation_options.md, Gear at reltol 2e-3), except where another run is named. That run ended SIGNOFF PASS for both configurations, and no run stopped: all ten whole-macro runs and all five extracted-array runs read every bit back. The wenkeep rows are schematic simulations in ngspice with the kit's PSP models, the listed cells and the array's extracted wiring as capacitors. The extracted-array row is a simulation of the array extracted from its layout inside the schematic periphery. The model rows compare the model with the transistors.
 
-The bitcell's pull-down devices were lengthened from 0.45 um to 1 um after that run (doc/failures.md, A second set of mismatched cells lost data at 0.6 V at fast, 70 C). The two retention rows below come from `signoff sim` of the retention bench on the new cell at commit fb3b065 (schematic). The other rows have not been rerun on the new cell outside CI, except the trim and read-spread benches at fast_n_slow_p, which gave a margin after trim of 399.9 mV at code 1 and read margins of 498.1 mV (read 1) and 119.0 mV (read 0), and the extracted-array pattern at fast_n_slow_p named below.
+The bitcell's pull-down devices were lengthened from 0.45 um to 1 um after that run (doc/failures.md, A second set of mismatched cells lost data at 0.6 V at fast, 70 C). The two retention rows below come from `signoff sim` of the retention bench on the new cell at commit fb3b065 (schematic). The other rows have not been rerun on the new cell outside CI, except the trim and read-spread benches at fast_n_slow_p, which gave a margin after trim of 399.9 mV at code 1 and read margins of 498.1 mV (read 1) and 119.0 mV (read 0), and the extracted-array pattern at fast_n_slow_p, given in its row.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
@@ -68,7 +68,7 @@ The bitcell's pull-down devices were lengthened from 0.45 um to 1 um after that 
 | Minimum VDDH boost keeping both values 10 s (project row) | 0.25 V | 0 V, the bottom of the sweep | fast, 1.32 V, 70 C | boost |
 | Power-up with VDDH first: open WWL, disturbed bitlines, errors of the first write and read (project rows) | 0 | 0, 0 and 0 at typical and slow_n_fast_p | typical, slow_n_fast_p | powerup |
 | Host sleep: cells that lost their word, word lines that opened and errors of words 0 and 15 read back after glitching and floating pins, and floating current (project rows) | 0 bits, 2 nA typical, 150 nA fast | 0, 0 and 0 at both corners, 0.0250 nA typical, 3.34 nA fast | typical, fast | host_sleep |
-| Extracted array, both patterns on addresses 0, 7, 8 and 15 | 0 bits | 0 bits at all five corners; read access 39.42 ns typical, 91.55 ns slow, 19.31 ns fast, 51.39 ns slow_n_fast_p, 47.09 ns fast_n_slow_p (trim codes 3, 5, 1, 3 and 2) | each corner | array_pattern |
+| Extracted array, both patterns on addresses 0, 7, 8 and 15 | 0 bits | 0 bits at all five corners; read access 39.42 ns typical, 91.55 ns slow, 19.31 ns fast, 51.39 ns slow_n_fast_p, 47.09 ns fast_n_slow_p (trim codes 3, 5, 1, 3 and 2); with the redrawn cell of fb3b065, 0 bits and 47.11 ns at fast_n_slow_p (code 2, `signoff sim`) | each corner | array_pattern |
 | Model read access against the transistors, at trim code 3 | 15 % | 3.17 % typical, 2.88 % slow, 2.31 % fast, 3.45 % slow_n_fast_p, 3.24 % fast_n_slow_p | every corner | model |
 | Standby current of the model, the sum of block leakages (project row) | 2 nA | 0.02516 nA, against 0.02517 nA for the whole macro | typical | model |
 | Sequencer bench against the macro model, and its reset test | 0 failures, 0 unknown outputs | 0 and 0 | no analog corner | logic |
@@ -81,7 +81,7 @@ The array is drawn by tools/draw_array.py: a cell of 11.26 um by 7.44 um, an arr
 
 The read-spread bench trims one die at 27 C and 1.2 V, runs its sense path once at the corner, and drives 30 copies of one column from the recorded word lines, write bitlines, SAE and precharge. Each copy is written as its own instances, so that it draws its own mismatch, and every margin is taken against the copy's own DC sense trip. signoff allows no row with fewer than two samples, and a second die would repeat the trim search, so the bench loads the kit's mismatch sections itself, at seed 1 for the die's sense path and seed 1000 for the copies, prints the mean minus three sigma of the copies, and its rows carry no samples. The 200-copy record of `make read-spread` (doc/read_spread.md, commit eb09b1e) gave a read-1 margin of 311.8, 259.6 and 499.2 mV and a read-0 margin of 332.9, 455.5 and 179.4 mV (mean minus three sigma, slow, slow_n_fast_p and fast_n_slow_p) and no latch error. Its worst fresh 0 at fast_n_slow_p read with 7.8 mV of margin, 5.4 sigma below the mean of 389.9 mV, so a 256-bit die at that corner and 0 C is near a read error. The 30 copies of the CI run hold that copy (its worst fresh 0 read with 19.7 mV of margin there). Their read-0 row was missed in the CI runs of 4c035f8 and faab2b5 (91.7 and 99.8 mV) and met in those of 13af496 and b8fb6f9 (111.8 mV both), and the same deck gave 102.1 mV at the reference options and 100.4 mV to 106.7 mV after changes off the path that it reads, so the row carries about 10 mV of numerical spread and sits near its limit (doc/failures.md, Read-0 spread at fast_n_slow_p at its limit).
 
-The shortest benches were also run once, outside CI, where the specification's ranges cross (slow at 0 C and fast at 70 C, each at 1.08 V and 1.32 V) by `make crossings`. Every row that applies there held, and doc/crossings.md records the figures.
+The shortest benches were also run once, outside CI, where the specification's ranges cross (slow at 0 C and fast at 70 C, each at 1.08 V and 1.32 V) by `make crossings`, on the cell of fb3b065. Every row that applies there held, and doc/crossings.md records the figures.
 
 Rows of the specification that are not met or not built stand in signoff/pending, which CI prints.
 

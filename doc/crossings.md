@@ -8,15 +8,15 @@ Every figure is from a schematic simulation through `signoff sim` (`make crossin
 
 | Bench | Process | VDD (V) | Temp (C) | Figures | Minutes | Result |
 |---|---|---|---|---|---|---|
-| trim | slow | 1.08 | 0 | trim_code 2, margin_after_mv 362.2, read1_margin_mv 587, read0_margin_mv 362.2, latch_errors 0 | 5.1 | pass |
-| trim | slow | 1.32 | 0 | trim_code 2, margin_after_mv 431.5, read1_margin_mv 714.6, read0_margin_mv 431.5, latch_errors 0 | 5.3 | pass |
-| trim | fast | 1.08 | 70 | trim_code 1, margin_after_mv 449.4, read1_margin_mv 601.6, read0_margin_mv 449.4, latch_errors 0 | 4.4 | pass |
-| trim | fast | 1.32 | 70 | trim_code 1, margin_after_mv 497.9, read1_margin_mv 731.9, read0_margin_mv 497.9, latch_errors 0 | 4.1 | pass |
-| retention | slow | 1.08 | 0 | drv_v 0.2..0.25 | 2.1 | pass |
-| retention | slow | 1.32 | 0 | drv_v 0.2..0.25 | 2.1 | pass |
-| retention | fast | 1.08 | 70 | drv_v 0.55 | 0.2 | pass |
-| retention | fast | 1.32 | 70 | drv_v 0.55 | 0.2 | pass |
-| standby | slow | 1.08 | 0 | standby_na 0.0016043, standby_drift_pct 1.2153 | 9.2 | no row at this corner |
-| standby | slow | 1.32 | 0 | standby_na 0.0019478, standby_drift_pct 1.9855 | 1.5 | no row at this corner |
-| standby | fast | 1.08 | 70 | standby_na 3.0851, standby_drift_pct 0.0087372 | 0.8 | pass |
-| standby | fast | 1.32 | 70 | standby_na 3.349, standby_drift_pct -0.003604 | 0.5 | pass |
+| trim | slow | 1.08 | 0 | trim_code 2, margin_after_mv 472.1, read1_margin_mv 472.1, read0_margin_mv 472.2, latch_errors 0 | 3.8 | pass |
+| trim | slow | 1.32 | 0 | trim_code 2, margin_after_mv 479, read1_margin_mv 679.3, read0_margin_mv 479, latch_errors 0 | 3.8 | pass |
+| trim | fast | 1.08 | 70 | trim_code 1, margin_after_mv 467.8, read1_margin_mv 585.4, read0_margin_mv 467.8, latch_errors 0 | 2.9 | pass |
+| trim | fast | 1.32 | 70 | trim_code 1, margin_after_mv 510.1, read1_margin_mv 723, read0_margin_mv 510.1, latch_errors 0 | 2.9 | pass |
+| retention | slow | 1.08 | 0 | drv_v 0.25 | 1.5 | pass |
+| retention | slow | 1.32 | 0 | drv_v 0.25 | 1.5 | pass |
+| retention | fast | 1.08 | 70 | drv_v 0.15 | 0.1 | pass |
+| retention | fast | 1.32 | 70 | drv_v 0.15 | 0.1 | pass |
+| standby | slow | 1.08 | 0 | standby_na 0.0016023, standby_drift_pct 0.9657 | 6.4 | no row at this corner |
+| standby | slow | 1.32 | 0 | standby_na 0.0019168, standby_drift_pct -0.061812 | 1.3 | no row at this corner |
+| standby | fast | 1.08 | 70 | standby_na 3.0844, standby_drift_pct -0.0087848 | 0.6 | pass |
+| standby | fast | 1.32 | 70 | standby_na 3.3485, standby_drift_pct -0.012887 | 0.5 | pass |
