@@ -36,7 +36,7 @@ With the dummy devices gone, a sense-path run at the typical corner still stoppe
 
 ## Held 1 lost at 0.6 V at the fast corner and 70 C
 
-In the retention bench at the fast corner and 70 C, every one of the 10 mismatch samples lost cells at the first step (0.6 V held for 1 s). The cells that held 1 against a write bitline at 0 V ended with both nodes within 3 mV of ground. The same bench without mismatch had passed down to 0.55 V. At 70 C the body-effected header cannot hold the 1 node against the leakage of the access device and of the off stack, and the cell falls into the state with both nodes low, which the DLS inverters also hold. Not fixed yet. The row stays open with its figure.
+In the retention bench at the fast corner and 70 C, every one of the 10 mismatch samples lost cells at the first step (0.6 V held for 1 s). The cells that held 1 against a write bitline at 0 V ended with both nodes within 3 mV of ground. The same bench without mismatch had passed down to 0.55 V. At 70 C the body-effected header cannot hold the 1 node against the leakage of the access device and of the off stack, and the cell falls into the state with both nodes low, which the DLS inverters also hold. Both write bitlines now rest at VDD (Write bitlines at 0 V drained held ones), after which the same samples gave 0.55 V to 0.60 V, and the next section removes the margin that was still missing.
 
 ## A second set of mismatched cells lost data at 0.6 V at fast, 70 C
 
