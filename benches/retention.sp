@@ -74,10 +74,9 @@ x20 vddh 0 vddh vdd vdd vdd vdd 0 wk_bitcell
 save v(x1.q) v(x1.qb) v(x2.q) v(x2.qb) v(x3.q) v(x3.qb) v(x4.q) v(x4.qb) v(x5.q) v(x5.qb) v(x6.q) v(x6.qb) v(x7.q) v(x7.qb) v(x8.q) v(x8.qb) v(x9.q) v(x9.qb) v(x10.q) v(x10.qb) v(x11.q) v(x11.qb) v(x12.q) v(x12.qb) v(x13.q) v(x13.qb) v(x14.q) v(x14.qb) v(x15.q) v(x15.qb) v(x16.q) v(x16.qb) v(x17.q) v(x17.qb) v(x18.q) v(x18.qb) v(x19.q) v(x19.qb) v(x20.q) v(x20.qb) v(vdd)
 tran 50m 100.34 0 200m
 
-* A step passes when, 19 ms after the supplies return, every cell has its high node at least
-* half of the held level above its low node, so that a cell in the both-low state counts as lost.
-* The threshold follows the held level rather than vdd, because at 0 c a kept 1 takes seconds
-* to climb back from where it sagged.
+* a step passes when, 19 ms after the supplies return, every cell's high node stands half of the
+* held level above its low node, which fails a cell in the both-low state. at 0 c a kept 1 takes
+* seconds to climb back, so the threshold follows the held level rather than vdd
 let drv = v(vdd)[0]
 let failed = 0
 let step = 0
