@@ -49,7 +49,7 @@ Inputs are not registered. EN, WE, A and D must be stable from 50 ns before CLK 
 
 Every figure below comes from the clean-clone CI run of commit b8fb6f9 (`bash .ci/run` beside a copy of the shared folder, with an empty HOME, on 8 cores), at gear, reltol 2e-3 and trtol 10 (doc/simulation_options.md, Gear at reltol 2e-3), except where another run is named. That run ended SIGNOFF PASS for both configurations, and no run stopped: all ten whole-macro runs and all five extracted-array runs read every bit back. The wenkeep rows are schematic simulations in ngspice with the kit's PSP models, the listed cells and the array's extracted wiring as capacitors. The extracted-array row is a simulation of the array extracted from its layout inside the schematic periphery. The model rows compare the model with the transistors.
 
-The bitcell's pull-down devices were lengthened from 0.45 um to 1 um after that run (doc/failures.md, A second set of mismatched cells lost data at 0.6 V at fast, 70 C). The two retention rows below come from `signoff sim` of the retention bench on the new cell at commit fb3b065 (schematic). The other rows have not been rerun on the new cell outside CI, except the trim and read-spread benches at fast_n_slow_p, which gave a margin after trim of 399.9 mV at code 1 and read margins of 498.1 mV (read 1) and 119.0 mV (read 0), and the extracted-array pattern at fast_n_slow_p, given in its row.
+The bitcell's pull-down devices were lengthened from 0.45 um to 1 um after that run (doc/failures.md, A second set of mismatched cells lost data at 0.6 V at fast, 70 C). The two retention rows below come from `signoff sim` of the retention bench on the new cell at commit fb3b065 (schematic). The other rows give the cell of b8fb6f9. On the new cell, single-corner runs of `signoff sim` at fb3b065 (schematic) gave: the macro bench 0 bit errors at slow, pattern 1 (62.2 ns read access, code 2), at fast_n_slow_p, pattern 0 (39.22 ns, code 1) and at typical, pattern 0 (28.09 ns, code 1); the trim bench at fast_n_slow_p a margin after trim of 399.9 mV at code 1; the read-spread bench at fast_n_slow_p read margins of 498.1 mV (read 1) and 119.0 mV (read 0); the standby bench 0.0251 nA at typical and 3.35 nA at fast; the power-up bench at slow_n_fast_p 0, 0 and 0; the boost bench 0 V; and the extracted-array pattern at fast_n_slow_p, given in its row.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
