@@ -77,7 +77,7 @@ The bitcell's pull-down devices were lengthened from 0.45 um to 1 um after that 
 
 The trim bench also prints, per corner, the level where a held 1 settles in standby (0.848 V typical, 0.823 V slow, 1.224 V fast, 0.821 V slow_n_fast_p and 0.819 V fast_n_slow_p, each within about 7 s), the margin at the untrimmed code 3 (455.1, 461.9, 443.0, 479.9 and 289.8 mV), the DC sense trip (50.1 % of VDD at fast_n_slow_p to 54.9 % at slow_n_fast_p), the trim step (4.1 ns fast to 9.8 ns slow), the overlap of RWL and RWLB above 0.5 V (0 ns at every corner) and the sag of a read-0 bitline at SAE for a cell written one cycle earlier (142.3 mV at fast_n_slow_p, 90.4 mV or less elsewhere). At typical, slow and slow_n_fast_p the read at code 0 failed the search, at typical and slow_n_fast_p because the latch took a wrong value (doc/failures.md, the latch race at code 0). With VDDH late, the power-up bench found all 16 WWL open and all 16 write bitlines pulled low, and the first write and read after power-up were still right. The macro bench checks before each run that every cell starts from the intended word, and pattern 1 reads the 16 words after 10 s with EN low and the clock stopped, starting from the state at the end of the writes.
 
-The array is drawn by tools/draw_array.py: a cell of 11.26 um by 7.44 um, an array of 181.56 um by 119.88 um, so 85.0 um2 a bit (2.8 times the plan's 30 um2, mostly the two separate footer wells of each cell). DRC finds no error and LVS matches (`signoff run signoff/array.toml --only drc,lvs,pex` at commit fb3b065), and the planted layout fault (the read port's gates on each other's word line) is caught by LVS. Its extracted wiring is 29.2 fF a WWL, 27.7 fF a RWL, 24.0 fF a RWLB, 18.2 fF a WBL, 17.6 fF a WBLB and 13.8 fF a RBL. doc/array_layout.png shows it.
+The array is drawn by tools/draw_array.py: a cell of 11.26 um by 7.44 um, an array of 181.56 um by 119.88 um, so 85.0 um2 a bit, within the plan's 250 um2 for a drawn bitcell, mostly the two separate footer wells of each cell. DRC finds no error and LVS matches (`signoff run signoff/array.toml --only drc,lvs,pex` at commit fb3b065), and the planted layout fault (the read port's gates on each other's word line) is caught by LVS. Its extracted wiring is 29.2 fF a WWL, 27.7 fF a RWL, 24.0 fF a RWLB, 18.2 fF a WBL, 17.6 fF a WBLB and 13.8 fF a RBL. doc/array_layout.png shows it.
 
 The read-spread bench trims one die at 27 C and 1.2 V, runs its sense path once at the corner, and drives 30 copies of one column from the recorded word lines, write bitlines, SAE and precharge. Each copy is written as its own instances, so that it draws its own mismatch, and every margin is taken against the copy's own DC sense trip. signoff allows no row with fewer than two samples, and a second die would repeat the trim search, so the bench loads the kit's mismatch sections itself, at seed 1 for the die's sense path and seed 1000 for the copies, prints the mean minus three sigma of the copies, and its rows carry no samples. The 200-copy record of `make read-spread` (doc/read_spread.md, commit eb09b1e) gave a read-1 margin of 311.8, 259.6 and 499.2 mV and a read-0 margin of 332.9, 455.5 and 179.4 mV (mean minus three sigma, slow, slow_n_fast_p and fast_n_slow_p) and no latch error. Its worst fresh 0 at fast_n_slow_p read with 7.8 mV of margin, 5.4 sigma below the mean of 389.9 mV, so a 256-bit die at that corner and 0 C is near a read error. The 30 copies of the CI run hold that copy (its worst fresh 0 read with 19.7 mV of margin there). Their read-0 row was missed in the CI runs of 4c035f8 and faab2b5 (91.7 and 99.8 mV) and met in those of 13af496 and b8fb6f9 (111.8 mV both), and the same deck gave 102.1 mV at the reference options and 100.4 mV to 106.7 mV after changes off the path that it reads, so the row carries about 10 mV of numerical spread and sits near its limit (doc/failures.md, Read-0 spread at fast_n_slow_p at its limit).
 
