@@ -49,7 +49,7 @@ Inputs are not registered. EN, WE, A and D must be stable from 50 ns before CLK 
 
 Every figure below comes from the clean-clone CI run of commit b8fb6f9 (`bash .ci/run` beside a copy of the shared folder, with an empty HOME, on 8 cores), at gear, reltol 2e-3 and trtol 10 (doc/simulation_options.md, Gear at reltol 2e-3), except where another run is named. That run ended SIGNOFF PASS for both configurations, and no run stopped: all ten whole-macro runs and all five extracted-array runs read every bit back. The wenkeep rows are schematic simulations in ngspice with the kit's PSP models, the listed cells and the array's extracted wiring as capacitors. The extracted-array row is a simulation of the array extracted from its layout inside the schematic periphery. The model rows compare the model with the transistors.
 
-The bitcell's pull-down devices were lengthened from 0.45 um to 1 um after that run (doc/failures.md, A second set of mismatched cells lost data at 0.6 V at fast, 70 C). The two retention rows below come from `signoff sim` of the retention bench on the new cell at commit fb3b065 (schematic). The other rows give the cell of b8fb6f9. On the new cell, single-corner runs of `signoff sim` at fb3b065 (schematic) gave: the macro bench 0 bit errors at slow, pattern 1 (62.2 ns read access, code 2), at fast_n_slow_p, pattern 0 (39.22 ns, code 1) and at typical, pattern 0 (28.09 ns, code 1); the trim bench at fast_n_slow_p a margin after trim of 399.9 mV at code 1; the read-spread bench at fast_n_slow_p read margins of 498.1 mV (read 1) and 119.0 mV (read 0); the standby bench 0.0251 nA at typical and 3.35 nA at fast; the power-up bench at slow_n_fast_p 0, 0 and 0; the boost bench 0 V; and the extracted-array pattern at fast_n_slow_p, given in its row.
+The bitcell's pull-down devices were lengthened from 0.45 um to 1 um after that run (doc/failures.md, A second set of mismatched cells lost data at 0.6 V at fast, 70 C). The two retention rows below come from `signoff sim` of the retention bench on the new cell at commit fb3b065 (schematic), and the mismatch row of the trim from the clean-clone CI run of 7bacc6d, whose circuits are the present ones. The other rows give the cell of b8fb6f9. On the new cell, single-corner runs of `signoff sim` at fb3b065 (schematic) gave: the macro bench 0 bit errors at slow, pattern 1 (62.2 ns read access, code 2), at fast_n_slow_p, pattern 0 (39.22 ns, code 1) and at typical, pattern 0 (28.09 ns, code 1); the trim bench at fast_n_slow_p a margin after trim of 399.9 mV at code 1; the read-spread bench at fast_n_slow_p read margins of 498.1 mV (read 1) and 119.0 mV (read 0); the standby bench 0.0251 nA at typical and 3.35 nA at fast; the power-up bench at slow_n_fast_p 0, 0 and 0; the boost bench 0 V; and the extracted-array pattern at fast_n_slow_p, given in its row.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ The bitcell's pull-down devices were lengthened from 0.45 um to 1 um after that 
 | Read access, other corners | | 33.67 ns typical, 19.27 ns fast, 43.97 ns slow_n_fast_p, 39.28 ns fast_n_slow_p | | macro |
 | Read-bitline margin at SAE after trim | 100 mV | 480.0 mV typical, 472.6 mV slow, 510.1 mV fast, 481.1 mV slow_n_fast_p, 396.4 mV fast_n_slow_p | each corner | trim |
 | Trim code found at 27 C and 1.2 V | 0 to 7 | 2 typical, 2 slow, 1 fast, 2 slow_n_fast_p, 1 fast_n_slow_p | each corner | trim |
-| Margin of 20 mismatch samples of the slow die, trimmed at 27 C and 1.2 V, held at 1.08 V and 0 C | 100 mV | 276.9 mV worst of 20 samples (codes 2 to 4) | slow | trim |
+| Margin of 20 mismatch samples of the slow die, trimmed at 27 C and 1.2 V, held at 1.08 V and 0 C | 100 mV | unmet: 0 mV in sample 4, whose column 0 latched 0 for a settled held 1 at code 4; 302.0 mV or more in the other 19 (CI run of 7bacc6d, signoff/pending) | slow | trim |
 | Standby current, VDD plus VDDH | 2 nA (stretch 0.5 nA) | 0.0252 nA | typical | standby |
 | Standby current, VDD plus VDDH | 150 nA | 3.35 nA | fast, 1.32 V, 70 C | standby |
 | Average power, write and read alternating at 1 MHz, one word at trim code 3, the data inverted on every write, the other inputs steady between accesses | 10 uW | 1.84 uW, no read error | typical | power |
@@ -191,7 +191,7 @@ The project needs the `signoff` command on the PATH. It is the project's sign-of
 
 ## Run time
 
-CI needs 8 cores. Its budget is 70 minutes (60 aimed at) and 500 core-minutes in a clean clone, with no run over 20 minutes, split by bench as macro 260, extracted array 20, trim 45, model 20, read spread 20, retention 20, host sleep 12, power-up 12, power 8, standby and boost 3, and 20 for pytest, the low-GMIN cross-check, logic, flow, DRC, LVS and extraction, with 40 held back. CI meets none of the three at present (row ci_budget in signoff/pending). The clean-clone run of b8fb6f9 below took 76.4 minutes and 568.8 core-minutes, with every whole-macro run over 30 minutes. The clean-clone run of 88edc13, with the same decks, took 105.8 minutes and 786 core-minutes, with whole-macro runs up to 70.6 minutes, on a day when the same decks ran about 38 % slower, and that commit took 112 minutes to land, close to CI's stop at 120 minutes.
+CI needs 8 cores. Its budget is 70 minutes (60 aimed at) and 500 core-minutes in a clean clone, with no run over 20 minutes, split by bench as macro 260, extracted array 20, trim 45, model 20, read spread 20, retention 20, host sleep 12, power-up 12, power 8, standby and boost 3, and 20 for pytest, the low-GMIN cross-check, logic, flow, DRC, LVS and extraction, with 40 held back. CI meets none of the three at present (row ci_budget in signoff/pending). The clean-clone run of b8fb6f9 below took 76.4 minutes and 568.8 core-minutes, with every whole-macro run over 30 minutes. The clean-clone run of 88edc13, with the same decks, took 105.8 minutes and 786 core-minutes, with whole-macro runs up to 70.6 minutes, on a day when the same decks ran about 38 % slower, and that commit took 112 minutes to land, close to CI's stop at 120 minutes. The clean-clone run of 7bacc6d, on the cell with 1 um pull-down devices, took 94.2 minutes and 703 core-minutes (42,056 s of user and 133 s of system time).
 
 `make signoff` starts both configurations together at one priority, the macro's with one run a core and the array's with three more, so that the five extracted-array runs end in two rounds while the ten whole-macro runs, the first rows of the macro's configuration, hold the cores. signoff starts the runs of a configuration in the order of its rows. The flow bench runs the stock flow on one core.
 

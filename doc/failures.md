@@ -48,6 +48,22 @@ The deck now counts a cell as kept only when, 19 ms after the supplies return, i
 
 Fix: the pull-down devices are 0.3/1 um. Against the first cut, over samples 1 to 20 (signoff sim, schematic, the pass test above): fast, 70 C went from 1.32 V to 0.20 V, slow, 70 C from 0.60 V to 0.45 V, slow, 0 C from 0.30 V to 0.25 V and fast, 0 C from 0.50 V to 0.15 V, the lowest step. A pull-down of 2 um gave 0.55 V at slow, 70 C under a check at half of VDD, and a 1 um header, alone or with the long pull-down, widens the n+ source that drains a held 1 without the model's channel conductance, so neither was taken. The drawn cell is 1.1 um wider.
 
+## Slow-die sample 4 lost its read 1 after the longer pull-down
+
+The clean-clone CI run of commit 7bacc6d (94.2 minutes, 703 core-minutes) ended SIGNOFF PASS for the array's configuration and SIGNOFF FAIL for the macro's, on trim_mismatch alone. Slow-die sample 4, trimmed at 27 C and 1.2 V to code 4, latched 0 for the settled held 1 of column 0 at 1.08 V and 0 C, although its read bitline stood 0.24 V below the sense trip at SAE (0.329 V against 0.567 V). The other 19 samples gave 302.0 mV or more, and every other row was met. With the 0.45 um pull-down the same sample was the worst of the 20 at 276.9 mV with code 4 (`signoff sim`, samples 1 to 4, commit 88edc13).
+
+Cause: column 0 of that sample holds a weak reader, and SAE does not follow it over temperature and supply (design review M3). From RWL to its sense output at VDD/2, its read of the settled held 1 took 28.9 ns at 27 C, 1.2 V and 57.1 ns at 0 C, 1.08 V, twice as long, where column 1 of the same die took 18.8 ns and 31.0 ns, 1.65 times (the trim bench's decks of sample 4, rerun with the sense nodes saved). A data device that runs nearer its threshold slows more in the cold: at the slow corner without mismatch, the read stack of a held 1 carries 0.89 uA at 27 C, 1.2 V and 0.56 uA at 0 C, 1.08 V, 1.59 times less, but 0.49 uA and 0.25 uA, 1.96 times less, with its gate 50 mV lower (DC operating points). The replica's port, with its gate at VDD, keeps the same ratio to the nominal cell in both conditions (7.48 and 7.55), and the replica, detector and delay line stretch about 1.45 times together, so with the one guard step above the first passing code, about 7 ns at 27 C, SAE rose only 1.5 ns after the sense output had crossed VDD/2, before the latch's master had followed it. With the 0.45 um pull-down put back into that read, the output crossed 1.5 ns earlier, which is how the longer pull-down lost the race.
+
+Five attempts, each a `signoff sim` of the trim bench at the slow corner with samples 1 to 20 unless named (schematic):
+
+1. The replica's wire loads set to the extracted array's: RWL 27.7 fF, RWLB 24.0 fF and RBL 13.8 fF, from 20, 24.6 and 14.2 fF. Sample 4 still latched 0 at code 4. The RWL load alone moved SAE 0.4 ns later and sample 4 then read right at 240.1 mV, a race won by a fraction of a nanosecond, so it was not taken.
+2. A faster sense inverter, pMOS 1.4/0.4 um and nMOS 0.4/0.6 um instead of 2.5/0.7 um and 0.3/1.1 um, which also takes 1.3 um2 of gate off each read bitline. In sample 4 the sense output followed the trip crossing by about 14.5 ns at 0 C instead of 19.4 ns, but by 3.4 ns instead of 7.9 ns at 27 C, so the search passed one code earlier and sample 4 latched 0 at code 3. The DC trip of such an inverter alone, without mismatch, spans about 50.5 % to 56.5 % of VDD over the corners at 1.08 V, 0 C, against 50.1 % to 54.9 %.
+3. Delay units at l = 2 um instead of 1.6 um, a guard step 1.48 times longer (11.92 ns against 8.05 ns at fast_n_slow_p). The later SAE left read0_spread at fast_n_slow_p at 52.3 mV (read-spread bench, 30 copies), against 119.0 mV.
+4. The replica's data device at 0.3/4 um, which carries about 1.5 times the current of a held 1's read stack at the slow corner instead of 7.5 times, so that the detector sees a bitline nearly as slow as a column's. From RWL to det the replica path still stretched only 1.47 times (17.2 ns at 27 C, 25.2 ns at 0 C), sample 4 latched 0 at code 2 (samples 1 to 4), and the search at fast_n_slow_p and a read of sample 3 stopped with a timestep too small.
+5. A data device with less mismatch, at 0.45/0.9 um (the same W/L) or 0.6/0.6 um, in the cell and the replica. Every read 1 of the 20 samples then kept 496 mV or more, but the read of a fresh 0 lost its margin: read0_spread at fast_n_slow_p fell to 53.6 mV with 0.45/0.9 um, and with 0.6/0.6 um no code passed the search at that corner.
+
+Not fixed. SAE has to follow a weak settled held 1, by a replica that tracks one (replica_tracking in signoff/pending), while a fresh 0 bounds how late it may come (design review M2). trim_mismatch stands in signoff/pending with the figure of the CI run of 7bacc6d, and none of the attempts is in the design.
+
 ## Power deck stopped at 5.3 us
 
 In the CI run the power deck stopped with a timestep too small at 5.33 us, near a sense-enable edge, at a relative tolerance of 3e-4. A plain deck has no repeat at a tighter tolerance, so the run is void and its later reads were measured against stale values. Not fixed yet.
