@@ -191,7 +191,7 @@ The project needs the `signoff` command on the PATH. It is the project's sign-of
 
 ## Run time
 
-CI needs 8 cores. Its budget is 70 minutes (60 aimed at) and 500 core-minutes in a clean clone, with no run over 20 minutes, split by bench as macro 260, extracted array 20, trim 45, model 20, read spread 20, retention 20, host sleep 12, power-up 12, power 8, standby and boost 3, and 20 for pytest, the low-GMIN cross-check, logic, flow, DRC, LVS and extraction, with 40 held back. CI meets none of the three at present (row ci_budget in signoff/pending). The clean-clone run of b8fb6f9 below took 76.4 minutes and 568.8 core-minutes, with every whole-macro run over 30 minutes. The clean-clone run of 88edc13, with the same decks, took 105.8 minutes and 786 core-minutes, with whole-macro runs up to 70.6 minutes, on a day when the same decks ran about 38 % slower, and that commit took 112 minutes to land, close to CI's stop at 120 minutes. The clean-clone run of 7bacc6d, on the cell with 1 um pull-down devices, took 94.2 minutes and 703 core-minutes (42,056 s of user and 133 s of system time).
+CI needs 8 cores. Its budget is 70 minutes (60 aimed at) and 500 core-minutes in a clean clone, with no run over 20 minutes, split by bench as macro 260, extracted array 20, trim 45, model 20, read spread 20, retention 20, host sleep 12, power-up 12, power 8, standby and boost 3, and 20 for pytest, the low-GMIN cross-check, logic, flow, DRC, LVS and extraction, with 40 held back. CI meets none of the three at present (row ci_budget in signoff/pending). The clean-clone run of b8fb6f9 below took 76.4 minutes and 568.8 core-minutes, with every whole-macro run over 30 minutes. The clean-clone run of 88edc13, with the same decks, took 105.8 minutes and 786 core-minutes, with whole-macro runs up to 70.6 minutes, on a day when the same decks ran about 38 % slower, and that commit took 112 minutes to land, close to CI's stop at 120 minutes. The clean-clone run of 7bacc6d, on the cell with 1 um pull-down devices, took 94.2 minutes and 703 core-minutes (42,056 s of user and 133 s of system time). The clean-clone run of 33bf546, with the same circuits, took 83.8 minutes and 617.4 core-minutes (36,928 s of user and 117 s of system time), with whole-macro runs of 35.0 to 51.2 minutes; no run in it stopped or was repeated.
 
 `make signoff` starts both configurations together at one priority, the macro's with one run a core and the array's with three more, so that the five extracted-array runs end in two rounds while the ten whole-macro runs, the first rows of the macro's configuration, hold the cores. signoff starts the runs of a configuration in the order of its rows. The flow bench runs the stock flow on one core.
 

@@ -108,7 +108,7 @@ The search at 27 C and 1.2 V returned these codes in the trim bench (CI run of b
 | slow_n_fast_p | 1 | 2 | 481.1 | 479.9 |
 | fast_n_slow_p | 0 | 1 | 396.4 | 289.8 |
 
-Over the 20 fixed-seed mismatch samples of the slow die, trimmed at 27 C and 1.2 V and read at 1.08 V and 0 C, 19 samples kept 302.0 mV or more after trim, but in sample 4 the latch of column 0 took 0 for a settled held 1 at code 4 (CI run of 7bacc6d, schematic), so that row of the specification is not met. That column's read of a held 1 takes twice as long at 0 C and 1.08 V as at 27 C and 1.2 V, while the replica and the trimmed delay stretch about 1.45 times, and one guard step does not cover the difference. The extracted array needs one to three codes more than the schematic (codes 3, 5, 1, 3 and 2 at the five corners in the same order, array_pattern, b8fb6f9), because its read bitlines carry the drawn wiring.
+Over the 20 fixed-seed mismatch samples of the slow die, trimmed at 27 C and 1.2 V and read at 1.08 V and 0 C, 19 samples kept 302.0 mV or more after trim, but in sample 4 the latch of column 0 took 0 for a settled held 1 at code 4 (CI run of 7bacc6d, schematic), so that row of the specification is not met (Limitations). The extracted array needs one to three codes more than the schematic (codes 3, 5, 1, 3 and 2 at the five corners in the same order, array_pattern, b8fb6f9), because its read bitlines carry the drawn wiring.
 
 The plots of margin, retention voltage and standby are drawn by tools/plot_datasheet.py from the values of `signoff sim` runs of the trim bench (five corners, no mismatch samples) and the standby bench at 22d38f9 and of the retention bench (the 40 runs of the specification's row) at fb3b065, schematic.
 
@@ -177,7 +177,7 @@ The bitcell is 11.26 um by 7.44 um and the drawn array 181.56 um by 119.88 um, 8
 - The macro has been simulated on its schematic with the array's extracted wiring as capacitors; only the extracted-array pattern runs the array extracted from its layout, and read access on the extracted array comes from that bench.
 - With the kit's PSP build a held 1 settles near 0.82 V at 0 C and reads after any sleep. Without the build's fixed 1e-15 S across every channel the same cell loses a held 1 at 0 C at three corners, within 100 s at slow and slow_n_fast_p (Data retention). A cell that keeps a held 1 at least 163 mV above a fresh 0 through a 10,000 s sleep with both builds at the cold corners has been designed (the design-failure notes, fifth cell attempt, schematic) but is not in the macro.
 - The trim search stops at code 1 at the typical corner, so the codes above it serve the slow die's mismatch, and the replica does not track a settled held 1.
-- SAE does not follow a weak reader over temperature and supply: one of the 20 mismatch samples of the slow die, trimmed at 27 C and 1.2 V, reads a settled held 1 as 0 at 0 C and 1.08 V.
+- SAE does not follow a weak reader over temperature and supply: one of the 20 mismatch samples of the slow die, trimmed at 27 C and 1.2 V, reads a settled held 1 as 0 at 0 C and 1.08 V. That column's read of a held 1 takes twice as long there as at 27 C and 1.2 V, while the replica and the trimmed delay stretch about 1.45 times, and one guard step does not cover the difference.
 - Standby against temperature, how long a held 1 stays readable and the die's read-error rate come from the model, whose read access agrees with the transistors within 3.5 % at the corners run (doc/model.md).
 - The sequencer has not driven the transistor macro; it is checked against the behavioural model.
 - A CI run of the whole sign-off took 94.2 minutes on 8 cores and 703 core-minutes of CPU time (clean-clone run of 7bacc6d), against a budget of 70 minutes and 500 core-minutes, and each whole-macro run takes over 20 minutes (36 to 47 minutes in the CI run of b8fb6f9).
