@@ -4,9 +4,9 @@
 * the header holds a 1 with body-effected subthreshold current only, so it is made wider than minimum
 xhq vdd q hq vss sg13_hv_nmos w=0.5u l=0.45u
 xpq q qb hq vdd sg13_hv_pmos w=0.3u l=0.4u
-* pull-down at l=1u: its off current drains the held 1 at low vdd and 70 c, and at 0.45u
-* mismatched cells lost their data at a 0.6 v supply
-xnq q qb fq vss sg13_hv_nmos w=0.3u l=1u
+* pull-down at l=0.7u: at 0.45u its off current drained the held 1 of mismatched cells at a
+* 0.6 v supply and 70 c, and at 1u a weak reader of the slow die read a held 1 as 0 at 0 c
+xnq q qb fq vss sg13_hv_nmos w=0.3u l=0.7u
 * footer in its own n-well tied to its source: without body effect it holds a 0 against the
 * 1e-15 S that the device model puts across every channel
 xfq vss q fq fq sg13_hv_pmos w=2u l=0.4u
@@ -14,7 +14,7 @@ xfq vss q fq fq sg13_hv_pmos w=2u l=0.4u
 * dls inverter driving qb
 xhqb vdd qb hqb vss sg13_hv_nmos w=0.5u l=0.45u
 xpqb qb q hqb vdd sg13_hv_pmos w=0.3u l=0.4u
-xnqb qb q fqb vss sg13_hv_nmos w=0.3u l=1u
+xnqb qb q fqb vss sg13_hv_nmos w=0.3u l=0.7u
 xfqb vss qb fqb fqb sg13_hv_pmos w=2u l=0.4u
 
 * write access, cut off by wwl at vddh

@@ -158,6 +158,6 @@ xgwn15 loadw15 wwlr vss vss sg13_hv_nmos w=0.3u l=0.45u
 cw_rblr rblr vss 14.2f
 cw_rwlr rwlr vss 20f
 cw_rwlbr rwlbr vss 24.6f
-cw_wwlr wwlr vss 29.2f
+cw_wwlr wwlr vss 28.5f
 
 .ends wk_replica

@@ -13,7 +13,7 @@ Q_LOAD_FF = 20
 # routed wire of an input pin
 PIN_WIRE_FF = 20
 # wiring capacitance of one array line, extracted from the drawn array (fF)
-ARRAY_LINE_FF = {"wwl": 29.2, "rwl": 27.7, "rwlb": 24.0, "wbl": 18.2, "wblb": 17.6, "rbl": 13.8}
+ARRAY_LINE_FF = {"wwl": 28.5, "rwl": 27.0, "rwlb": 23.4, "wbl": 18.2, "wblb": 17.5, "rbl": 13.9}
 
 WORDS = 16
 BITS = 16
