@@ -91,7 +91,10 @@ def copies(count):
 def drive(folder, code, temp, vdd, held):
     """The sense path's reads at the trimmed code, as sources for the lines that the copies share."""
     name = f"drive_{code}_{temp:g}C_{vdd:g}V"
-    raw = spice.run(trim.transient_deck(code, temp, vdd, held, extra=SHARED_LINES), folder, name)
+    # the same starting guess for the periphery as the trim bench's reads, without which the
+    # operating point at slow_n_fast_p, 0 C failed
+    guess = trim.periphery_guess(folder, f"periphery_{code}_{temp:g}C_{vdd:g}V", code, temp, vdd)
+    raw = spice.run(trim.transient_deck(code, temp, vdd, held, extra=SHARED_LINES, guess=guess), folder, name)
     wave = measure.load(raw, [f"v({line})" for line in SHARED_LINES])
     return [f"v{copy} {copy} 0 {recorded(wave['time'], wave[f'v({line})'])}" for line, copy in SHARED_LINES.items()]
 
