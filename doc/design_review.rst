@@ -178,7 +178,7 @@ sense path, and the review of the revised plan at limits and mode changes added 
    * - C7
      - Samples 11 to 20 lost a cell at 0.6 V at fast, 70 C, and both-low cells passed.
      - Blocks the retention row
-     - Pull-down devices 0.3/1 um. A kept cell's nodes stand half the held level apart.
+     - Pull-down devices 0.3/0.7 um. A kept cell's nodes stand half the held level apart.
      - ``retention_fast_hot``, 400 cells.
    * - M1
      - Write bitlines back at VDD while the written row's WWL is still open recharge the fresh 0.

@@ -49,7 +49,7 @@ Inputs are not registered. EN, WE, A and D must be stable from 50 ns before CLK 
 
 Every figure below comes from the clean-clone CI run of commit b8fb6f9 (`bash .ci/run` beside a copy of the shared folder, with an empty HOME, on 8 cores), at gear, reltol 2e-3 and trtol 10 (doc/simulation_options.md, Gear at reltol 2e-3), except where another run is named. That run ended SIGNOFF PASS for both configurations, and no run stopped: all ten whole-macro runs and all five extracted-array runs read every bit back. The wenkeep rows are schematic simulations in ngspice with the kit's PSP models, the listed cells and the array's extracted wiring as capacitors. The extracted-array row is a simulation of the array extracted from its layout inside the schematic periphery. The model rows compare the model with the transistors.
 
-The bitcell's pull-down devices were lengthened from 0.45 um to 1 um after that run (doc/failures.md, A second set of mismatched cells lost data at 0.6 V at fast, 70 C). The two retention rows below come from `signoff sim` of the retention bench on the new cell at commit fb3b065 (schematic), and the mismatch row of the trim from the clean-clone CI run of 7bacc6d, whose circuits are the present ones. The other rows give the cell of b8fb6f9. On the new cell, single-corner runs of `signoff sim` at fb3b065 (schematic) gave: the macro bench 0 bit errors at slow, pattern 1 (62.2 ns read access, code 2), at fast_n_slow_p, pattern 0 (39.22 ns, code 1) and at typical, pattern 0 (28.09 ns, code 1); the trim bench at fast_n_slow_p a margin after trim of 399.9 mV at code 1; the read-spread bench at fast_n_slow_p read margins of 498.1 mV (read 1) and 119.0 mV (read 0); the standby bench 0.0251 nA at typical and 3.35 nA at fast; the power-up bench at slow_n_fast_p 0, 0 and 0; the boost bench 0 V; and the extracted-array pattern at fast_n_slow_p, given in its row.
+The bitcell's pull-down devices were lengthened from 0.45 um to 0.7 um after that run (doc/failures.md, A second set of mismatched cells lost data at 0.6 V at fast, 70 C, and Slow-die sample 4 lost its read 1 after the longer pull-down). Rows that name commit 242e3a1 come from `signoff sim` runs of the new cell at that commit, and the read-spread row from one at 23f82e2, whose bench starts its sense path from the trim bench's periphery levels (schematic); the other rows give the cell of b8fb6f9. On the new cell, single-corner runs of the macro bench at 242e3a1 (`signoff sim`, schematic) read every bit back at slow, pattern 1 (62.18 ns read access, code 2) and at fast_n_slow_p, pattern 0 (39.22 ns, code 1).
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
@@ -57,31 +57,31 @@ The bitcell's pull-down devices were lengthened from 0.45 um to 1 um after that 
 | Bit errors after trim | 0 bits | 0 bits in all ten runs, both patterns at every corner | each corner | macro |
 | Read access, clock to Q after trim | 400 ns (stretch 150 ns) | 62.35 ns on the schematic array; 91.55 ns with the extracted array (array_pattern) | slow, 1.08 V, 0 C | macro |
 | Read access, other corners | | 33.67 ns typical, 19.27 ns fast, 43.97 ns slow_n_fast_p, 39.28 ns fast_n_slow_p | | macro |
-| Read-bitline margin at SAE after trim | 100 mV | 480.0 mV typical, 472.6 mV slow, 510.1 mV fast, 481.1 mV slow_n_fast_p, 396.4 mV fast_n_slow_p | each corner | trim |
-| Trim code found at 27 C and 1.2 V | 0 to 7 | 2 typical, 2 slow, 1 fast, 2 slow_n_fast_p, 1 fast_n_slow_p | each corner | trim |
-| Margin of 20 mismatch samples of the slow die, trimmed at 27 C and 1.2 V, held at 1.08 V and 0 C | 100 mV | unmet: 0 mV in sample 4, whose column 0 latched 0 for a settled held 1 at code 4; 302.0 mV or more in the other 19 (CI run of 7bacc6d, signoff/pending) | slow | trim |
-| Standby current, VDD plus VDDH | 2 nA (stretch 0.5 nA) | 0.0252 nA | typical | standby |
-| Standby current, VDD plus VDDH | 150 nA | 3.35 nA | fast, 1.32 V, 70 C | standby |
+| Read-bitline margin at SAE after trim | 100 mV | 510.9 mV typical, 470.9 mV slow, 510.0 mV fast, 481.1 mV slow_n_fast_p, 400.1 mV fast_n_slow_p (242e3a1) | each corner | trim |
+| Trim code found at 27 C and 1.2 V | 0 to 7 | 1 typical, 2 slow, 1 fast, 2 slow_n_fast_p, 1 fast_n_slow_p (242e3a1) | each corner | trim |
+| Margin of 20 mismatch samples of the slow die, trimmed at 27 C and 1.2 V, held at 1.08 V and 0 C | 100 mV | 295.8 mV in sample 5; the 20 samples from 295.8 to 470.7 mV, codes 2 to 4, no latch error (242e3a1) | slow | trim |
+| Standby current, VDD plus VDDH | 2 nA (stretch 0.5 nA) | 0.0252 nA (242e3a1) | typical | standby |
+| Standby current, VDD plus VDDH | 150 nA | 3.35 nA (242e3a1) | fast, 1.32 V, 70 C | standby |
 | Average power, write and read alternating at 1 MHz, one word at trim code 3, the data inverted on every write, the other inputs steady between accesses | 10 uW | 1.84 uW, no read error | typical | power |
-| Worst retention voltage of 200 mismatch cells (samples 1 to 10), each level held 10 s, a cell kept when its nodes stand half of the held level apart 19 ms after the supplies return | 0.6 V | 0.25 V slow 0 C, 0.45 V slow 70 C, 0.15 V fast 0 C, 0.20 V fast 70 C | slow and fast, 0 and 70 C | retention |
-| Worst retention voltage of 400 mismatch cells (samples 1 to 20), the same test (project row) | 0.6 V | 0.20 V | fast, 1.32 V, 70 C | retention |
+| Worst retention voltage of 200 mismatch cells (samples 1 to 10), each level held 10 s, a cell kept when its nodes stand half of the held level apart 19 ms after the supplies return | 0.6 V | 0.30 V slow 0 C, 0.45 V slow 70 C, 0.15 V fast 0 C, 0.20 V fast 70 C (242e3a1) | slow and fast, 0 and 70 C | retention |
+| Worst retention voltage of 400 mismatch cells (samples 1 to 20), the same test (project row) | 0.6 V | 0.45 V, sample 20; the other 19 samples 0.20 V or less (242e3a1) | fast, 1.32 V, 70 C | retention |
 | Minimum VDDH boost keeping both values 10 s (project row) | 0.25 V | 0 V, the bottom of the sweep | fast, 1.32 V, 70 C | boost |
 | Power-up with VDDH first: open WWL, disturbed bitlines, errors of the first write and read (project rows) | 0 | 0, 0 and 0 at typical and slow_n_fast_p | typical, slow_n_fast_p | powerup |
 | Host sleep: cells that lost their word, word lines that opened and errors of words 0 and 15 read back after glitching and floating pins, and floating current (project rows) | 0 bits, 2 nA typical, 150 nA fast | 0, 0 and 0 at both corners, 0.0250 nA typical, 3.34 nA fast | typical, fast | host_sleep |
-| Extracted array, both patterns on addresses 0, 7, 8 and 15 | 0 bits | 0 bits at all five corners; read access 39.42 ns typical, 91.55 ns slow, 19.31 ns fast, 51.39 ns slow_n_fast_p, 47.09 ns fast_n_slow_p (trim codes 3, 5, 1, 3 and 2); with the redrawn cell of fb3b065, 0 bits and 47.11 ns at fast_n_slow_p (code 2, `signoff sim`) | each corner | array_pattern |
+| Extracted array, both patterns on addresses 0, 7, 8 and 15 | 0 bits | 0 bits at all five corners; read access 39.42 ns typical, 91.55 ns slow, 19.31 ns fast, 51.39 ns slow_n_fast_p, 47.09 ns fast_n_slow_p (trim codes 3, 5, 1, 3 and 2); with the redrawn cell of 242e3a1, 0 bits and 47.1 ns at fast_n_slow_p (code 2, `signoff sim`) | each corner | array_pattern |
 | Model read access against the transistors, at trim code 3 | 15 % | 3.17 % typical, 2.88 % slow, 2.31 % fast, 3.45 % slow_n_fast_p, 3.24 % fast_n_slow_p | every corner | model |
 | Standby current of the model, the sum of block leakages (project row) | 2 nA | 0.02516 nA, against 0.02517 nA for the whole macro | typical | model |
 | Sequencer bench against the macro model, and its reset test | 0 failures, 0 unknown outputs | 0 and 0 | no analog corner | logic |
 | Sequencer through the stock flow: violations, worst setup and hold slack at the slow and fast corners with a 5 % derate | 0, 0 ns, 0 ns | 0, 76.729 ns, 0.182 ns | slow and fast Liberty | flow |
-| Read margin, mean minus 3 sigma over 30 mismatched copies of one column on one die, trimmed at 27 C and 1.2 V (project rows) | 100 mV | read 1 of a settled held 1: 331.8 mV slow, 281.6 mV slow_n_fast_p, 505.0 mV fast_n_slow_p; read 0 one cycle after its write: 274.8, 446.4 and 111.8 mV | slow, slow_n_fast_p, fast_n_slow_p, 1.08 V, 0 C | read_spread |
+| Read margin, mean minus 3 sigma over 30 mismatched copies of one column on one die, trimmed at 27 C and 1.2 V (project rows) | 100 mV | read 1 of a settled held 1: 355.9 mV slow, 278.3 mV slow_n_fast_p, 504.6 mV fast_n_slow_p; read 0 one cycle after its write: 265.0, 447.2 and 107.6 mV (23f82e2) | slow, slow_n_fast_p, fast_n_slow_p, 1.08 V, 0 C | read_spread |
 
-The trim bench also prints, per corner, the level where a held 1 settles in standby (0.848 V typical, 0.823 V slow, 1.224 V fast, 0.821 V slow_n_fast_p and 0.819 V fast_n_slow_p, each within about 7 s), the margin at the untrimmed code 3 (455.1, 461.9, 443.0, 479.9 and 289.8 mV), the DC sense trip (50.1 % of VDD at fast_n_slow_p to 54.9 % at slow_n_fast_p), the trim step (4.1 ns fast to 9.8 ns slow), the overlap of RWL and RWLB above 0.5 V (0 ns at every corner) and the sag of a read-0 bitline at SAE for a cell written one cycle earlier (142.3 mV at fast_n_slow_p, 90.4 mV or less elsewhere). At typical, slow and slow_n_fast_p the read at code 0 failed the search, at typical and slow_n_fast_p because the latch took a wrong value (doc/failures.md, the latch race at code 0). With VDDH late, the power-up bench found all 16 WWL open and all 16 write bitlines pulled low, and the first write and read after power-up were still right. The macro bench checks before each run that every cell starts from the intended word, and pattern 1 reads the 16 words after 10 s with EN low and the clock stopped, starting from the state at the end of the writes.
+The trim bench at 242e3a1 also prints, per corner, the level where a held 1 settles in standby (0.855 V typical, 0.822 V slow, 1.284 V fast, 0.825 V slow_n_fast_p and 0.819 V fast_n_slow_p, each within about 7 s), the margin at the untrimmed code 3 (466.9, 460.5, 442.7, 479.9 and 293.7 mV), the DC sense trip (50.1 % of VDD at fast_n_slow_p to 54.9 % at slow_n_fast_p), the trim step (4.1 ns fast to 9.8 ns slow), the overlap of RWL and RWLB above 0.5 V (0 ns at every corner) and the sag of a read-0 bitline at SAE for a cell written one cycle earlier (138.6 mV at fast_n_slow_p, 87.0 mV or less elsewhere). At slow and slow_n_fast_p the read at code 0 failed the search because the latch took a wrong value; at typical, where that race was first seen (doc/failures.md, Search at code 0 decided by a race at the typical corner), code 0 now passes. With VDDH late, the power-up bench found all 16 WWL open and all 16 write bitlines pulled low, and the first write and read after power-up were still right. The macro bench checks before each run that every cell starts from the intended word, and pattern 1 reads the 16 words after 10 s with EN low and the clock stopped, starting from the state at the end of the writes.
 
-The array is drawn by tools/draw_array.py: a cell of 11.26 um by 7.44 um, an array of 181.56 um by 119.88 um, so 85.0 um2 a bit, within the plan's 250 um2 for a drawn bitcell, mostly the two separate footer wells of each cell. DRC finds no error and LVS matches (`signoff run signoff/array.toml --only drc,lvs,pex` at commit fb3b065), and the planted layout fault (the read port's gates on each other's word line) is caught by LVS. Its extracted wiring is 29.2 fF a WWL, 27.7 fF a RWL, 24.0 fF a RWLB, 18.2 fF a WBL, 17.6 fF a WBLB and 13.8 fF a RBL. doc/array_layout.png shows it.
+The array is drawn by tools/draw_array.py: a cell of 10.66 um by 7.44 um, an array of 171.96 um by 119.88 um, so 80.5 um2 a bit, within the plan's 250 um2 for a drawn bitcell, mostly the two separate footer wells of each cell. DRC finds no error and LVS matches (`signoff run signoff/array.toml --only drc,lvs,pex` at commit 242e3a1), and the planted layout fault (the read port's gates on each other's word line) is caught by LVS. Its extracted wiring is 28.5 fF a WWL, 27.0 fF a RWL, 23.4 fF a RWLB, 18.2 fF a WBL, 17.5 fF a WBLB and 13.9 fF a RBL. doc/array_layout.png shows it.
 
 The read-spread bench trims one die at 27 C and 1.2 V, runs its sense path once at the corner, and drives 30 copies of one column from the recorded word lines, write bitlines, SAE and precharge. Each copy is written as its own instances, so that it draws its own mismatch, and every margin is taken against the copy's own DC sense trip. signoff allows no row with fewer than two samples, and a second die would repeat the trim search, so the bench loads the kit's mismatch sections itself, at seed 1 for the die's sense path and seed 1000 for the copies, prints the mean minus three sigma of the copies, and its rows carry no samples. The 200-copy record of `make read-spread` (doc/read_spread.md, commit eb09b1e) gave a read-1 margin of 311.8, 259.6 and 499.2 mV and a read-0 margin of 332.9, 455.5 and 179.4 mV (mean minus three sigma, slow, slow_n_fast_p and fast_n_slow_p) and no latch error. Its worst fresh 0 at fast_n_slow_p read with 7.8 mV of margin, 5.4 sigma below the mean of 389.9 mV, so a 256-bit die at that corner and 0 C is near a read error. The 30 copies of the CI run hold that copy (its worst fresh 0 read with 19.7 mV of margin there). Their read-0 row was missed in the CI runs of 4c035f8 and faab2b5 (91.7 and 99.8 mV) and met in those of 13af496 and b8fb6f9 (111.8 mV both), and the same deck gave 102.1 mV at the reference options and 100.4 mV to 106.7 mV after changes off the path that it reads, so the row carries about 10 mV of numerical spread and sits near its limit (doc/failures.md, Read-0 spread at fast_n_slow_p at its limit).
 
-The shortest benches were also run once, outside CI, where the specification's ranges cross (slow at 0 C and fast at 70 C, each at 1.08 V and 1.32 V) by `make crossings`, on the cell of fb3b065. Every row that applies there held, and doc/crossings.md records the figures.
+The shortest benches were also run once, outside CI, where the specification's ranges cross (slow at 0 C and fast at 70 C, each at 1.08 V and 1.32 V) by `make crossings`, at 23f82e2, on the cell of 242e3a1. Every row that applies there held, and doc/crossings.md records the figures.
 
 Rows of the specification that are not met or not built stand in signoff/pending, which CI prints.
 
@@ -89,17 +89,17 @@ Rows of the specification that are not met or not built stand in signoff/pending
 
 The kit's PSP puts a fixed 1e-15 S across every channel, which props a held 1 up at 0 C. `make lowgmin` rebuilds the kit's PSP Verilog-A with that conductance at 1e-21 S (tools/low_gmin_psp.sh, openvaf) and runs one cell's held levels, the retention deck and the standby deck with that build loaded alone in plain ngspice (wenkeep/lowgmin.py). It runs outside signoff, because signoff loads the kit's build first and ngspice keeps the first module of a name, so its row in signoff/pending starts with 'tool:'. A one-device check first confirms that the low-GMIN build is the one loaded (1.2e-6 fA through an off device, where the kit's build gives 1.2 fA).
 
-Figures of `make lowgmin` at commit fb3b065, schematic, the macro's cell with its 1 um pull-down devices, both write bitlines at VDD. A held level is where the cell first moves by less than 1 mV in a second, or its level after 100 s.
+Figures of `make lowgmin` at commit 23f82e2, schematic, the macro's cell with its 0.7 um pull-down devices, both write bitlines at VDD. A held level is where the cell first moves by less than 1 mV in a second, or its level after 100 s.
 
 | Corner | Held 1 at 0 C | Held 1 at 70 C | Held 0, worst |
 |---|---|---|---|
-| typical | 0.308 V after 55 s, still falling (0.004 V after 10,000 s, make cell-hold) | 1.045 V | 0.3 mV |
-| slow | lost (0.04 V after 100 s) | 0.922 V | 7.3 mV |
-| fast | 0.562 V | 1.281 V | 0.5 mV |
-| slow_n_fast_p | lost (0.02 V after 100 s) | 1.020 V | 10.6 mV |
-| fast_n_slow_p | 0.405 V | 0.883 V | 0.5 mV |
+| typical | 0.312 V after 50 s (0.302 V after 10,000 s, make cell-hold) | 1.040 V | 0.3 mV |
+| slow | lost (0.056 V after 100 s) | 0.926 V | 6.6 mV |
+| fast | 0.569 V | 1.278 V | 0.5 mV |
+| slow_n_fast_p | lost (0.059 V after 100 s) | 1.020 V | 9.1 mV |
+| fast_n_slow_p | 0.405 V | 0.876 V | 0.5 mV |
 
-With the low-GMIN build the retention deck gives 0.55 V at slow, 0 C and 0.15 V, the lowest step, at slow, 70 C and at fast, 0 C and 70 C (no mismatch), and the standby current is 0.024 nA at typical and 3.35 nA at fast, 1.32 V, 70 C. Without the model's conductance the held 1 of the macro's cell is therefore lost at 0 C at three corners, within 100 s at slow and slow_n_fast_p, and at the other two it settles below the 0.6 V to 0.7 V of a freshly written 0. `make cell-hold`, outside CI, holds each value of one cell for 10,000 s with both builds at the five corners at 0 C and 70 C, and records the held levels, a fresh 0, their gap in sigma of the data device, the read-port currents at both levels and the held level with the held node's p+ junctions halved (doc/cell_hold/, one record a cell). The fifth cell attempt of doc/failures.md keeps a held 1 at least 223 mV above a fresh 0 after that sleep at slow, slow_n_fast_p and fast_n_slow_p, 0 C, with the low-GMIN build (163 mV with the kit's build), 96 sigma of its data device or more, and is the cell that the macro has to move to (schematic, records at commit 94fae14).
+With the low-GMIN build the retention deck gives 0.55 V at slow, 0 C and 0.15 V, the lowest step, at slow, 70 C and at fast, 0 C and 70 C (no mismatch), and the standby current is 0.024 nA at typical and 3.35 nA at fast, 1.32 V, 70 C. Without the model's conductance the held 1 of the macro's cell is therefore lost at 0 C within 100 s at slow and slow_n_fast_p, and at the other three corners it settles below the 0.6 V to 0.7 V of a freshly written 0. `make cell-hold`, outside CI, holds each value of one cell for 10,000 s with both builds at the five corners at 0 C and 70 C, and records the held levels, a fresh 0, their gap in sigma of the data device, the read-port currents at both levels and the held level with the held node's p+ junctions halved (doc/cell_hold/, one record a cell). The fifth cell attempt of doc/failures.md keeps a held 1 at least 223 mV above a fresh 0 after that sleep at slow, slow_n_fast_p and fast_n_slow_p, 0 C, with the low-GMIN build (163 mV with the kit's build), 96 sigma of its data device or more, and is the cell that the macro has to move to (schematic, records at commit 94fae14).
 
 ## Test sequencer
 
@@ -191,7 +191,7 @@ The project needs the `signoff` command on the PATH. It is the project's sign-of
 
 ## Run time
 
-CI needs 8 cores. Its budget is 70 minutes (60 aimed at) and 500 core-minutes in a clean clone, with no run over 20 minutes, split by bench as macro 260, extracted array 20, trim 45, model 20, read spread 20, retention 20, host sleep 12, power-up 12, power 8, standby and boost 3, and 20 for pytest, the low-GMIN cross-check, logic, flow, DRC, LVS and extraction, with 40 held back. CI meets none of the three at present (row ci_budget in signoff/pending). The clean-clone run of b8fb6f9 below took 76.4 minutes and 568.8 core-minutes, with every whole-macro run over 30 minutes. The clean-clone run of 88edc13, with the same decks, took 105.8 minutes and 786 core-minutes, with whole-macro runs up to 70.6 minutes, on a day when the same decks ran about 38 % slower, and that commit took 112 minutes to land, close to CI's stop at 120 minutes. The clean-clone run of 7bacc6d, on the cell with 1 um pull-down devices, took 94.2 minutes and 703 core-minutes (42,056 s of user and 133 s of system time). The clean-clone run of 33bf546, with the same circuits, took 83.8 minutes and 617.4 core-minutes (36,928 s of user and 117 s of system time), with whole-macro runs of 35.0 to 51.2 minutes; no run in it stopped or was repeated.
+CI needs 8 cores. Its budget is 70 minutes (60 aimed at) and 500 core-minutes in a clean clone, with no run over 20 minutes, split by bench as macro 260, extracted array 20, trim 45, model 20, read spread 20, retention 20, host sleep 12, power-up 12, power 8, standby and boost 3, and 20 for pytest, the low-GMIN cross-check, logic, flow, DRC, LVS and extraction, with 40 held back. CI meets none of the three at present (row ci_budget in signoff/pending). The clean-clone run of b8fb6f9 below took 76.4 minutes and 568.8 core-minutes, with every whole-macro run over 30 minutes. The clean-clone run of 88edc13, with the same decks, took 105.8 minutes and 786 core-minutes, with whole-macro runs up to 70.6 minutes, on a day when the same decks ran about 38 % slower, and that commit took 112 minutes to land, close to CI's stop at 120 minutes. The clean-clone run of 7bacc6d, on the cell with 1 um pull-down devices, took 94.2 minutes and 703 core-minutes (42,056 s of user and 133 s of system time). The clean-clone run of 33bf546, with the same circuits, took 83.8 minutes and 617.4 core-minutes (36,928 s of user and 117 s of system time), with whole-macro runs of 35.0 to 51.2 minutes; no run in it stopped or was repeated. The landing run of 1c3e7f9, whose circuits are those of 33bf546, took 74.3 minutes (4,459 s).
 
 `make signoff` starts both configurations together at one priority, the macro's with one run a core and the array's with three more, so that the five extracted-array runs end in two rounds while the ten whole-macro runs, the first rows of the macro's configuration, hold the cores. signoff starts the runs of a configuration in the order of its rows. The flow bench runs the stock flow on one core.
 

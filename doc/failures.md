@@ -46,7 +46,7 @@ The cause is the pull-down nMOS of each DLS inverter. At a 0.6 V supply a held 1
 
 The deck now counts a cell as kept only when, 19 ms after the supplies return, its high node stands at least half of the held level above its low node. Half of VDD at that time failed every sample at slow and fast, 0 C, where a kept 1 takes seconds to climb back, and a 5 s wait before the check made a run at fast, 0 C four times longer. The project row retention_fast_hot holds samples 1 to 20 at fast, 70 C to 0.6 V.
 
-Fix: the pull-down devices are 0.3/1 um. Against the first cut, over samples 1 to 20 (signoff sim, schematic, the pass test above): fast, 70 C went from 1.32 V to 0.20 V, slow, 70 C from 0.60 V to 0.45 V, slow, 0 C from 0.30 V to 0.25 V and fast, 0 C from 0.50 V to 0.15 V, the lowest step. A pull-down of 2 um gave 0.55 V at slow, 70 C under a check at half of VDD, and a 1 um header, alone or with the long pull-down, widens the n+ source that drains a held 1 without the model's channel conductance, so neither was taken. The drawn cell is 1.1 um wider.
+Fix: the pull-down devices are 0.3/0.7 um. Against the first cut, over samples 1 to 20 (signoff sim at 242e3a1, schematic, the pass test above): fast, 70 C went from 1.32 V to 0.45 V, with sample 20 alone above 0.20 V, slow, 70 C from 0.60 V to 0.45 V, slow, 0 C stayed at 0.30 V and fast, 0 C went from 0.50 V to 0.15 V, the lowest step. A first fix at 0.3/1 um gave 0.20 V at fast, 70 C, but a weak reader of the slow die then read a held 1 as 0 (next note); 0.6 um left four samples at 0.45 V there and 0.8 um none above 0.20 V (on a copy with the line loads of the 1 um cell). A pull-down of 2 um gave 0.55 V at slow, 70 C under a check at half of VDD, and a 1 um header, alone or with the long pull-down, widens the n+ source that drains a held 1 without the model's channel conductance, so neither was taken. The drawn cell is 0.5 um wider than the first cut.
 
 ## Slow-die sample 4 lost its read 1 after the longer pull-down
 
@@ -62,7 +62,11 @@ Five attempts, each a `signoff sim` of the trim bench at the slow corner with sa
 4. The replica's data device at 0.3/4 um, which carries about 1.5 times the current of a held 1's read stack at the slow corner instead of 7.5 times, so that the detector sees a bitline nearly as slow as a column's. From RWL to det the replica path still stretched only 1.47 times (17.2 ns at 27 C, 25.2 ns at 0 C), sample 4 latched 0 at code 2 (samples 1 to 4), and the search at fast_n_slow_p and a read of sample 3 stopped with a timestep too small.
 5. A data device with less mismatch, at 0.45/0.9 um (the same W/L) or 0.6/0.6 um, in the cell and the replica. Every read 1 of the 20 samples then kept 496 mV or more, but the read of a fresh 0 lost its margin: read0_spread at fast_n_slow_p fell to 53.6 mV with 0.45/0.9 um, and with 0.6/0.6 um no code passed the search at that corner.
 
-Not fixed. SAE has to follow a weak settled held 1, by a replica that tracks one (replica_tracking in signoff/pending), while a fresh 0 bounds how late it may come (design review M2). trim_mismatch stands in signoff/pending with the figure of the CI run of 7bacc6d, and none of the attempts is in the design.
+Fixed by the shorter pull-down of 0.3/0.7 um, which still keeps the retention rows (previous note). Over the 20 samples the trim bench at the slow corner then gave 295.8 mV to 470.7 mV after trim with codes 2 to 4 and no latch error (signoff sim at 242e3a1, schematic). Sample 4 read its held 1 with 304.6 mV at code 4, its sense output crossing VDD/2 8.0 ns before SAE at 0 C, 1.08 V, against 1.5 ns at 1 um. The 1 um gate on the held node had cost that read about 1.4 ns against 0.45 um (the sample's read at 1 um rerun with 0.45 um pull-downs from the same levels), and most of the gain is the level where the sample's settle deck puts the held 1, 0.824 V against 0.817 V at 1 um; those levels spread from 0.817 V to 0.827 V over the 20 samples. SAE still does not follow a weak reader over temperature and supply, and the row rests on the one guard step (replica_tracking in signoff/pending).
+
+## Read-spread sense path lost its operating point at slow_n_fast_p
+
+With the 0.7 um pull-down, the read-spread bench at slow_n_fast_p stopped before its copies ran: the operating point of the die's sense path at 0 C, 1.08 V failed gmin and source stepping, and the transient operating point that replaced it does not hold the cells' initial conditions, so the bench refused the run. The trim bench's reads of the same path start the periphery from `.nodeset` levels of an operating point without the cells, because without them the row driver's level shifter failed this operating point at slow_n_fast_p, 0 C and ngspice's fallback dropped the held 1, but the read-spread bench built its sense-path run without them. It now uses the same levels. The three corners then ran through (signoff sim on the cell of 242e3a1, schematic), and the read-0 margin at fast_n_slow_p moved from 114.8 mV to 107.6 mV with the other starting point.
 
 ## Power deck stopped at 5.3 us
 

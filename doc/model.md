@@ -71,19 +71,19 @@ At every corner the data bitline reaches the trip well before SAE, so read acces
 
 ## Figures of the model alone
 
-`make model-record` at commit fb3b065, the cell with 1 um pull-down devices, outside CI. The block simulations are run by that target. The low-GMIN rows use the kit's PSP rebuilt at a channel GMIN of 1e-21 S by tools/low_gmin_psp.sh, loaded alone.
+`make model-record` at commit 23f82e2, the cell with 0.7 um pull-down devices, outside CI. The block simulations are run by that target. The low-GMIN rows use the kit's PSP rebuilt at a channel GMIN of 1e-21 S by tools/low_gmin_psp.sh, loaded alone.
 
 ### Held 1 over a sleep
 
 | Corner | Kit's PSP, 0 C | Kit's PSP, 70 C | Low-GMIN PSP, 0 C | Low-GMIN PSP, 70 C |
 |---|---|---|---|---|
-| typical | for ever (0.907 V) | for ever (1.045 V) | 22.3 s (run: 20.3 s) | 13,800 s |
-| slow | for ever (0.813 V) | 2,830 s | 19.9 s (run: 18.3 s) | 5,990 s |
-| fast | for ever (0.995 V) | for ever (1.279 V) | 26.6 s (run: 20.3 s) | for ever (1.281 V) |
-| slow_n_fast_p | for ever (0.815 V) | for ever (1.015 V) | 20.7 s (run: 18.3 s) | for ever (1.019 V) |
-| fast_n_slow_p | for ever (0.817 V) | 4,010 s | 26.7 s (run: 20.3 s) | for ever (0.884 V) |
+| typical | for ever (0.906 V) | for ever (1.041 V) | 17.3 s (run: 19.3 s) | 7,870 s |
+| slow | for ever (0.817 V) | for ever (0.925 V) | 17.3 s (run: 16.3 s) | for ever (0.927 V) |
+| fast | for ever (1.003 V) | for ever (1.276 V) | 34.9 s (run: 21.3 s) | for ever (1.277 V) |
+| slow_n_fast_p | for ever (0.819 V) | for ever (1.015 V) | 20.0 s (run: 17.3 s) | for ever (1.019 V) |
+| fast_n_slow_p | for ever (0.810 V) | 15,700 s | 20.3 s (run: 18.3 s) | for ever (0.877 V) |
 
-Figures in seconds are the model's. Where the one-cell run crossed the trip plus 100 mV within its 100 s, its own time follows. The finite times at 70 C come from the straight-line extrapolation of a level still drifting by a few millivolts between 2 and 10 s, while every one of those runs stayed above the trip plus 100 mV through 100 s (0.921, 0.887, 1.045 and 0.922 V at 100 s), so they are lower bounds of the model and not losses. With the low-GMIN build a held 1 of the present cell stops being readable within about 20 s to 27 s at 0 C at every corner.
+Figures in seconds are the model's. Where the one-cell run crossed the trip plus 100 mV within its 100 s, its own time follows. The two finite times at 70 C come from the straight-line extrapolation of a level still drifting by a few millivolts between 2 and 10 s, while both runs stayed above the trip plus 100 mV through 100 s (0.880 V and 1.041 V at 100 s), so they are lower bounds of the model and not losses. With the low-GMIN build a held 1 of the present cell stops being readable within about 17 s to 35 s at 0 C at every corner.
 
 ### Read errors of a die
 
@@ -97,7 +97,7 @@ From the mean and sigma of the 200-copy record of the read-spread bench (commit 
 
 ### Standby against temperature
 
-Typical, 1.2 V. The block sums are 0.00366, 0.02515 and 0.5729 nA at 0, 27 and 70 C. The precharge device draws under 1e-6 nA at every temperature and is counted as 0.
+Typical, 1.2 V. The block sums are 0.00366, 0.02516 and 0.573 nA at 0, 27 and 70 C. The precharge device draws under 1e-6 nA at every temperature and is counted as 0.
 
 | Temperature (C) | 0 | 10 | 20 | 30 | 40 | 50 | 60 | 70 |
 |---|---|---|---|---|---|---|---|---|
