@@ -49,7 +49,7 @@ Inputs are not registered. EN, WE, A and D must be stable from 50 ns before CLK 
 
 Every figure below comes from the clean-clone CI run of commit b8fb6f9 (`bash .ci/run` beside a copy of the shared folder, with an empty HOME, on 8 cores), at gear, reltol 2e-3 and trtol 10 (doc/simulation_options.md, Gear at reltol 2e-3), except where another run is named. That run ended SIGNOFF PASS for both configurations, and no run stopped: all ten whole-macro runs and all five extracted-array runs read every bit back. The wenkeep rows are schematic simulations in ngspice with the kit's PSP models, the listed cells and the array's extracted wiring as capacitors. The extracted-array row is a simulation of the array extracted from its layout inside the schematic periphery. The model rows compare the model with the transistors.
 
-The bitcell's pull-down devices were lengthened from 0.45 um to 0.7 um after that run (doc/failures.md, A second set of mismatched cells lost data at 0.6 V at fast, 70 C, and Slow-die sample 4 lost its read 1 after the longer pull-down). Rows that name commit 242e3a1 come from `signoff sim` runs of the new cell at that commit, and the read-spread row from one at 23f82e2, whose bench starts its sense path from the trim bench's periphery levels (schematic); the other rows give the cell of b8fb6f9. On the new cell, single-corner runs of the macro bench at 242e3a1 (`signoff sim`, schematic) read every bit back at slow, pattern 1 (62.18 ns read access, code 2) and at fast_n_slow_p, pattern 0 (39.22 ns, code 1).
+The bitcell's pull-down devices were lengthened from 0.45 um to 0.7 um after that run (doc/failures.md, A second set of mismatched cells lost data at 0.6 V at fast, 70 C, and Slow-die sample 4 lost its read 1 after the longer pull-down). Rows that name commit 242e3a1 come from `signoff sim` runs of the new cell at that commit, and the read-spread row from one at 23f82e2, whose bench starts its sense path from the trim bench's periphery levels (schematic); the other rows give the cell of b8fb6f9. On the new cell, single-corner runs of the macro bench at 242e3a1 (`signoff sim`, schematic) read every bit back at slow, pattern 1 (62.18 ns read access, code 2) and at fast_n_slow_p, pattern 0 (39.22 ns, code 1). The clean-clone CI run of 1f7318a, on the same cell, ended SIGNOFF PASS for both configurations, and its figures equal those of these single runs in every row that names 242e3a1 or 23f82e2; in it all ten whole-macro runs read every bit back, with read access from 19.26 ns at fast to 62.32 ns at slow.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
@@ -191,7 +191,7 @@ The project needs the `signoff` command on the PATH. It is the project's sign-of
 
 ## Run time
 
-CI needs 8 cores. Its budget is 70 minutes (60 aimed at) and 500 core-minutes in a clean clone, with no run over 20 minutes, split by bench as macro 260, extracted array 20, trim 45, model 20, read spread 20, retention 20, host sleep 12, power-up 12, power 8, standby and boost 3, and 20 for pytest, the low-GMIN cross-check, logic, flow, DRC, LVS and extraction, with 40 held back. CI meets none of the three at present (row ci_budget in signoff/pending). The clean-clone run of b8fb6f9 below took 76.4 minutes and 568.8 core-minutes, with every whole-macro run over 30 minutes. The clean-clone run of 88edc13, with the same decks, took 105.8 minutes and 786 core-minutes, with whole-macro runs up to 70.6 minutes, on a day when the same decks ran about 38 % slower, and that commit took 112 minutes to land, close to CI's stop at 120 minutes. The clean-clone run of 7bacc6d, on the cell with 1 um pull-down devices, took 94.2 minutes and 703 core-minutes (42,056 s of user and 133 s of system time). The clean-clone run of 33bf546, with the same circuits, took 83.8 minutes and 617.4 core-minutes (36,928 s of user and 117 s of system time), with whole-macro runs of 35.0 to 51.2 minutes; no run in it stopped or was repeated. The landing run of 1c3e7f9, whose circuits are those of 33bf546, took 74.3 minutes (4,459 s).
+CI needs 8 cores. Its budget is 70 minutes (60 aimed at) and 500 core-minutes in a clean clone, with no run over 20 minutes, split by bench as macro 260, extracted array 20, trim 45, model 20, read spread 20, retention 20, host sleep 12, power-up 12, power 8, standby and boost 3, and 20 for pytest, the low-GMIN cross-check, logic, flow, DRC, LVS and extraction, with 40 held back. CI meets none of the three at present (row ci_budget in signoff/pending). The clean-clone run of b8fb6f9 below took 76.4 minutes and 568.8 core-minutes, with every whole-macro run over 30 minutes. The clean-clone run of 88edc13, with the same decks, took 105.8 minutes and 786 core-minutes, with whole-macro runs up to 70.6 minutes, on a day when the same decks ran about 38 % slower, and that commit took 112 minutes to land, close to CI's stop at 120 minutes. The clean-clone run of 7bacc6d, on the cell with 1 um pull-down devices, took 94.2 minutes and 703 core-minutes (42,056 s of user and 133 s of system time). The clean-clone run of 33bf546, with the same circuits, took 83.8 minutes and 617.4 core-minutes (36,928 s of user and 117 s of system time), with whole-macro runs of 35.0 to 51.2 minutes; no run in it stopped or was repeated. The landing run of 1c3e7f9, whose circuits are those of 33bf546, took 74.3 minutes (4,459 s). The clean-clone run of 1f7318a, on the cell with 0.7 um pull-down devices, took 70.3 minutes (4,215 s) and 528.5 core-minutes (31,611 s of user and 99 s of system time), with whole-macro runs of 30.4 to 43.7 minutes; no run in it stopped or was repeated.
 
 `make signoff` starts both configurations together at one priority, the macro's with one run a core and the array's with three more, so that the five extracted-array runs end in two rounds while the ten whole-macro runs, the first rows of the macro's configuration, hold the cores. signoff starts the runs of a configuration in the order of its rows. The flow bench runs the stock flow on one core.
 

@@ -71,7 +71,7 @@ The sense path of the trim bench at slow, 1.08 V, 0 C shows a read: CLK rises, R
 
 ## Electrical characteristics
 
-Figures are schematic simulations in ngspice with the kit's PSP models, the array's extracted wiring as capacitors and 20 fF on every pin, except the extracted-array row, which runs the array extracted from its layout inside the schematic periphery. They come from the CI run of commit b8fb6f9, at gear, reltol 2e-3 and trtol 10, which ended SIGNOFF PASS for both configurations, except where another run is named. The bitcell's pull-down devices were lengthened from 0.45 um to 0.7 um after that run. Rows that name 242e3a1 or 23f82e2 come from `signoff sim` runs of the new cell at that commit, and the other rows give the cell of b8fb6f9. No figure in this table comes from the model.
+Figures are schematic simulations in ngspice with the kit's PSP models, the array's extracted wiring as capacitors and 20 fF on every pin, except the extracted-array row, which runs the array extracted from its layout inside the schematic periphery. They come from the CI run of commit b8fb6f9, at gear, reltol 2e-3 and trtol 10, which ended SIGNOFF PASS for both configurations, except where another run is named. The bitcell's pull-down devices were lengthened from 0.45 um to 0.7 um after that run. Rows that name 242e3a1 or 23f82e2 come from `signoff sim` runs of the new cell at that commit, and the other rows give the cell of b8fb6f9. The clean-clone CI run of 1f7318a, on the same cell, ended SIGNOFF PASS and gave the same figures for the rows that name 242e3a1 or 23f82e2. No figure in this table comes from the model.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
@@ -180,6 +180,6 @@ The bitcell is 10.66 um by 7.44 um and the drawn array 171.96 um by 119.88 um, 8
 - SAE does not follow a weak reader over temperature and supply. In sample 4 of the slow die, trimmed at 27 C and 1.2 V, the sense output of column 0 reading a settled held 1 crosses VDD/2 31.8 ns after RWL at 27 C and 1.2 V and 50.6 ns after it at 0 C and 1.08 V, 8.0 ns before SAE there (`signoff sim` at 242e3a1, the sample's decks rerun with the sense nodes saved). The replica's data device runs with its gate at VDD, not at a held 1, so that margin rests on the one guard step of the trim search.
 - Standby against temperature, how long a held 1 stays readable and the die's read-error rate come from the model, whose read access agrees with the transistors within 3.5 % at the corners run (doc/model.md).
 - The sequencer has not driven the transistor macro; it is checked against the behavioural model.
-- A CI run of the whole sign-off took 83.8 minutes on 8 cores and 617.4 core-minutes of CPU time (clean-clone run of 33bf546), against a budget of 70 minutes and 500 core-minutes, and each whole-macro run takes over 20 minutes (36 to 47 minutes in the CI run of b8fb6f9).
+- A CI run of the whole sign-off took 70.3 minutes on 8 cores and 528.5 core-minutes of CPU time (clean-clone run of 1f7318a), against a budget of 70 minutes and 500 core-minutes, and each whole-macro run takes over 20 minutes (30.4 to 43.7 minutes in the same run).
 
 Every open item stands in signoff/pending with its reason.
